@@ -2,10 +2,14 @@
 
 PYTHON ?= python3
 CONFIG := signoff/hamper.toml
+CORE_CONFIG := signoff/core.toml
+# Cores for each configuration when both run at once; the offset samples are the longer share
+HAMPER_JOBS ?= 3
+CORE_JOBS ?= 5
 CORNER ?= tt_1p20V_27C
-STIMULI := build/stimuli/chain.spice build/stimuli/fast.spice
+STIMULI := build/stimuli/chain.spice build/stimuli/fast.spice build/stimuli/power.spice
 
-.PHONY: all build stimuli test signoff check chain sim clean
+.PHONY: all build stimuli test signoff check chain sim offset clean
 
 all: build
 
@@ -18,6 +22,11 @@ build/stimuli/chain.spice: hamper/stimuli.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) -m hamper.stimuli $@ --start-ns 60 --slot-ps 400 --seed 1
 
+# Power is taken over 16 symbols from 3.2 ns, with the calibrator already held
+build/stimuli/power.spice: hamper/stimuli.py Makefile
+	@mkdir -p $(@D)
+	$(PYTHON) -m hamper.stimuli $@ --start-ns 1.6 --slot-ps 400 --seed 1
+
 build/stimuli/fast.spice: hamper/stimuli.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) -m hamper.stimuli $@ --start-ns 32 --slot-ps 200 --seed 1
@@ -27,8 +36,15 @@ include rtl/rtl.mk
 test:
 	$(PYTHON) -m pytest -v tests
 
+# Run both configurations side by side; the core's log follows the chain's
 signoff: build
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@signoff run $(CORE_CONFIG) -j $(CORE_JOBS) > build/signoff-core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j $(HAMPER_JOBS); hamper=$$?; \
+	wait $$core; core_status=$$?; \
+	cat build/signoff-core.log; \
+	echo "signoff: $(CONFIG) exit $$hamper, $(CORE_CONFIG) exit $$core_status"; \
+	test $$hamper -eq 0 && test $$core_status -eq 0
 
 check: build test signoff
 
@@ -40,6 +56,10 @@ chain: build
 # Run any bench at one corner, e.g. make sim BENCH=gm_ac CORNER=ss_1p08V_85C
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the offset bench at one corner
+offset: build
+	signoff sim $(CORE_CONFIG) offset --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build

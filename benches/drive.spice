@@ -27,5 +27,5 @@ xph270 ph270 ph270_b vdd_drive vss sg13g2_inv_4
 xclk clk clk_b vdd_drive vss sg13g2_inv_4
 
 * reset released between clock edges
-vreset rst_b 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+vreset rst_b 0 pwl(0 {vdd*reset_at_start} {release} {vdd*reset_at_start} {release+edge} 0)
 xreset rst_n rst_b vdd_drive vss sg13g2_inv_1

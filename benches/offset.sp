@@ -1,269 +1,105 @@
-* Hamper core decision offset
+* Hamper core decision offset with the calibrator
 
-.param slot=400p gap=10p edge=20p strobe_delay=80p drive=200
-.param gm_dc=132u diff_a=0 diff_b=0
-.param b4=0 b3=0 b2=0 b1=0 b0=0 sign=0 half=0
+.include ../circuits/hamper_decoder.spice
+.include ../circuits/hamper_tspc.spice
+
+.param period=800p td=80p edge=30p release=3.0n
+.param gm_dc=110u step_current=80n
 
 * Supply
 vdd vdd 0 {vdd}
+vdrive vdd_drive 0 {vdd}
 
-* Slots 2, 3, 0, 1, 2, 3, 0: pair A decides in the second slot 2, pair B in the last slot 0
-vint0 pint0 0 pulse(0 {vdd} {2*slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vint1 pint1 0 pulse(0 {vdd} {3*slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vint2 pint2 0 pulse(0 {vdd} {gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vint3 pint3 0 pulse(0 {vdd} {slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vintb0 pintb0 0 pulse({vdd} 0 {2*slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vintb1 pintb1 0 pulse({vdd} 0 {3*slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vintb2 pintb2 0 pulse({vdd} 0 {gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vintb3 pintb3 0 pulse({vdd} 0 {slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vrstb0 prstb0 0 pulse({vdd} 0 {slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vrstb1 prstb1 0 pulse({vdd} 0 {2*slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vrstb2 prstb2 0 pulse({vdd} 0 {3*slot + gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vrstb3 prstb3 0 pulse({vdd} 0 {gap/2} {edge} {edge} {slot - gap - edge} {4*slot})
-vsela psela 0 pwl(0 {vdd} {slot - gap/2 - edge} {vdd} {slot - gap/2} 0 {3*slot + gap/2} 0 {3*slot + gap/2 + edge} {vdd}
-+ {5*slot - gap/2 - edge} {vdd} {5*slot - gap/2} 0)
-vselab pselab 0 pwl(0 0 {slot - gap/2 - edge} 0 {slot - gap/2} {vdd} {3*slot + gap/2} {vdd} {3*slot + gap/2 + edge} 0
-+ {5*slot - gap/2 - edge} 0 {5*slot - gap/2} {vdd})
-vselb pselb 0 pulse(0 {vdd} {slot + gap/2} {edge} {edge} {2*slot - gap - edge} {4*slot})
-vselbb pselbb 0 pulse({vdd} 0 {slot + gap/2} {edge} {edge} {2*slot - gap - edge} {4*slot})
-vstrobe pstrobe 0 pulse(0 {vdd} {strobe_delay} {edge} {edge} {slot - strobe_delay - edge} {2*slot})
+* Phases and symbol clock through kit inverters
+vph0 ph0_b 0 pulse(0 {vdd} {period} {edge} {edge} {period-edge} {2*period})
+vph90 ph90_b 0 pulse(0 {vdd} {3*period/2} {edge} {edge} {period-edge} {2*period})
+vph180 ph180_b 0 pulse(0 {vdd} 0 {edge} {edge} {period-edge} {2*period})
+vph270 ph270_b 0 pulse(0 {vdd} {period/2} {edge} {edge} {period-edge} {2*period})
+vclk clk_b 0 pulse(0 {vdd} {td+period/2} {edge} {edge} {period/2-edge} {period})
+xph0 ph0 ph0_b vdd_drive 0 sg13g2_inv_4
+xph90 ph90 ph90_b vdd_drive 0 sg13g2_inv_4
+xph180 ph180 ph180_b vdd_drive 0 sg13g2_inv_4
+xph270 ph270 ph270_b vdd_drive 0 sg13g2_inv_4
+xclk clk clk_b vdd_drive 0 sg13g2_inv_4
+vreset rst_b 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+xreset rst_n rst_b vdd_drive 0 sg13g2_inv_1
 
-* Drive resistance of the decoder outputs
-rint0 pint0 int0 {drive}
-rint1 pint1 int1 {drive}
-rint2 pint2 int2 {drive}
-rint3 pint3 int3 {drive}
-rintb0 pintb0 intb0 {drive}
-rintb1 pintb1 intb1 {drive}
-rintb2 pintb2 intb2 {drive}
-rintb3 pintb3 intb3 {drive}
-rrstb0 prstb0 rstb0 {drive}
-rrstb1 prstb1 rstb1 {drive}
-rrstb2 prstb2 rstb2 {drive}
-rrstb3 prstb3 rstb3 {drive}
-rsela psela sela {drive}
-rselab pselab selab {drive}
-rselb pselb selb {drive}
-rselbb pselbb selbb {drive}
-rstrobe pstrobe strobe {drive/2}
+* Core, decoder and output register
+xdecoder ph0 ph90 ph180 ph270 clk int0 int1 int2 int3 intb0 intb1 intb2 intb3 rstb0 rstb1 rstb2 rstb3
++ sela selab selb selbb strobe vdd 0 hamper_decoder
+xcore out int0 int1 int2 int3 intb0 intb1 intb2 intb3 rstb0 rstb1 rstb2 rstb3 sela selab selb selbb strobe
++ trim4 trim3 trim2 trim1 trim0 trims trimh latp latn vdd 0 hamper_core
+xtspc latp latn strobe dout doutb vdd 0 hamper_tspc
+cprobe doutb 0 5f
 
-* Trim word
-vtrim4 ptrim4 0 {vdd*b4}
-vtrim3 ptrim3 0 {vdd*b3}
-vtrim2 ptrim2 0 {vdd*b2}
-vtrim1 ptrim1 0 {vdd*b1}
-vtrim0 ptrim0 0 {vdd*b0}
-vtrims ptrims 0 {vdd*sign}
-vtrimh ptrimh 0 {vdd*half}
-rtrim4 ptrim4 trim4 1k
-rtrim3 ptrim3 trim3 1k
-rtrim2 ptrim2 trim2 1k
-rtrim1 ptrim1 trim1 1k
-rtrim0 ptrim0 trim0 1k
-rtrims ptrims trims 1k
-rtrimh ptrimh trimh 1k
+* Calibrator RTL and the stimulus search in Icarus
+aadc [clk rst_n dout ph0] [clk_d rst_n_d dout_d ph0_d] search_adc
+.model search_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
+asearch [clk_d rst_n_d dout_d ph0_d]
++ [t4_d t3_d t2_d t1_d t0_d ts_d th_d done_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
++ b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d s1_d s0_d] search_rtl
+.model search_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/offset_search.vvp"] delay=20p
+adac [t4_d t3_d t2_d t1_d t0_d ts_d th_d done_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
++ b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d s1_d s0_d]
++ [t4_a t3_a t2_a t1_a t0_a ts_a th_a done a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 stage1 stage0] search_dac
+.model search_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=20p t_fall=20p)
 
-* Gm stand-in: DC sink with the slot differences, output resistance and output capacitance
-igm out 0 pwl(0 0 {gap/2 + edge} {gm_dc - diff_b/2} {slot} {gm_dc - diff_b/2} {slot + 8p} {gm_dc + diff_b/2}
-+ {2*slot} {gm_dc + diff_b/2} {2*slot + 8p} {gm_dc - diff_a/2} {3*slot} {gm_dc - diff_a/2}
-+ {3*slot + 8p} {gm_dc + diff_a/2} {4*slot} {gm_dc + diff_a/2} {4*slot + 8p} {gm_dc - diff_b/2}
-+ {5*slot} {gm_dc - diff_b/2} {5*slot + 8p} {gm_dc + diff_b/2} {6*slot} {gm_dc + diff_b/2} {6*slot + 8p} {gm_dc})
+* Trim word through kit inverters
+xt4a t4_b t4_a vdd_drive 0 sg13g2_inv_1
+xt4b trim4 t4_b vdd_drive 0 sg13g2_inv_1
+xt3a t3_b t3_a vdd_drive 0 sg13g2_inv_1
+xt3b trim3 t3_b vdd_drive 0 sg13g2_inv_1
+xt2a t2_b t2_a vdd_drive 0 sg13g2_inv_1
+xt2b trim2 t2_b vdd_drive 0 sg13g2_inv_1
+xt1a t1_b t1_a vdd_drive 0 sg13g2_inv_1
+xt1b trim1 t1_b vdd_drive 0 sg13g2_inv_1
+xt0a t0_b t0_a vdd_drive 0 sg13g2_inv_1
+xt0b trim0 t0_b vdd_drive 0 sg13g2_inv_1
+xtsa ts_b ts_a vdd_drive 0 sg13g2_inv_1
+xtsb trims ts_b vdd_drive 0 sg13g2_inv_1
+xtha th_b th_a vdd_drive 0 sg13g2_inv_1
+xthb trimh th_b vdd_drive 0 sg13g2_inv_1
+
+* Slot windows of each pair, +1 in the early slot and -1 in the late one
+vwin_a win_a 0 pulse(-1 1 {td - edge/2} {edge} {edge} {period/2 - edge} {2*period})
+vgate_a gate_a 0 pulse(0 1 {td - edge/2} {edge} {edge} {period - edge} {2*period})
+vwin_b win_b 0 pulse(-1 1 {td + period - edge/2} {edge} {edge} {period/2 - edge} {2*period})
+vgate_b gate_b 0 pulse(0 1 {td + period - edge/2} {edge} {edge} {period - edge} {2*period})
+
+* Gm stand-in: DC current at code 111 and the searched slot difference
+* The current ramps up only after the decoder has opened a steering gate,
+* because with none open it would pull OUT far below ground.
+bcode_a code_a 0 v = (-128*v(a7) + 64*v(a6) + 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0))/{vdd}
+bcode_b code_b 0 v = (-128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0))/{vdd}
+vramp ramp 0 pwl(0 0 1n 0 2n 1)
+bgm out 0 i = v(ramp)*({gm_dc} + {step_current}*(v(code_a)*v(win_a)*v(gate_a) + v(code_b)*v(win_b)*v(gate_b)))
 rgm out gmref 50k
 vgmref gmref 0 {vdd/2}
 xcgm out 0 cparasitic c=8f
 
-* Start as the previous symbol left the core: C1 and C2 held, C3 and C4 reset
-.ic v(xdut.c1)={vdd - 0.245} v(xdut.c2)={vdd - 0.245} v(xdut.c3)={vdd} v(xdut.c4)={vdd} v(latp)=0 v(latn)={vdd}
-
-xdut out int0 int1 int2 int3 intb0 intb1 intb2 intb3 rstb0 rstb1 rstb2 rstb3 sela selab selb selbb strobe
-+ trim4 trim3 trim2 trim1 trim0 trims trimh latp latn vdd 0 hamper_core
-xlp nlatp latp vdd 0 sg13g2_inv_1
-xln nlatn latn vdd 0 sg13g2_inv_1
-
 .control
-set noaskquit
-let end_a = 5*400p - 20p
-let end_b = 7*400p - 20p
-let t_a = 4*400p + 80p
-let t_b = 6*400p + 80p
-set t_a = "$&t_a"
-set t_b = "$&t_b"
-set end_a = "$&end_a"
-set end_b = "$&end_b"
-set code = 0
-set sign = 0
-set lsb = 1
-set center_a = 0
-set center_b = 0
-set span = 24e-6
-set steps = 8
-
-* Search untrimmed, at code 16 for the step, then at the nearest code and its neighbour
-set phase = 0
-repeat 4
-  if $phase = 1
-    set sign = 0
-    let mean = $trip_a0 + $trip_b0
-    if mean < 0
-      set sign = 1
-    end
-    set code = 16
-    set span = 12e-6
-    set steps = 5
-  end
-  if $phase = 2
-    let best = floor(abs($trip_a0 + $trip_b0)/2/$lsb + 0.5)
-    if best > 31
-      let best = 31
-    end
-    set code = "$&best"
-    set span = 5e-6
-    set steps = 6
-  end
-  if $phase = 3
-    set first_code = $code
-    set first_a = $trip_a
-    set first_b = $trip_b
-    let leftover = ($trip_a + $trip_b)*($trip_a0 + $trip_b0)
-    let next_code = $code - 1
-    if leftover > 0
-      let next_code = $code + 1
-    end
-    if next_code < 0
-      let next_code = 1
-    end
-    if next_code > 31
-      let next_code = 30
-    end
-    set code = "$&next_code"
-  end
-  if $phase > 0
-    let direction = 1 - 2*$sign
-    let mean = ($trip_a0 + $trip_b0)/2
-    let predicted = ($trip_a0 - direction*$code*$lsb)/1000/$gain_a0
-    set center_a = "$&predicted"
-    let predicted = ($trip_b0 - direction*$code*$lsb)/1000/$gain_b0
-    set center_b = "$&predicted"
-  end
-  let bits = vector(5)
-  let bits[4] = floor($code/16)
-  let bits[3] = floor($code/8) - 2*floor($code/16)
-  let bits[2] = floor($code/4) - 2*floor($code/8)
-  let bits[1] = floor($code/2) - 2*floor($code/4)
-  let bits[0] = $code - 2*floor($code/2)
-  let b = bits[4]
-  alterparam b4 = $&b
-  let b = bits[3]
-  alterparam b3 = $&b
-  let b = bits[2]
-  alterparam b2 = $&b
-  let b = bits[1]
-  alterparam b1 = $&b
-  let b = bits[0]
-  alterparam b0 = $&b
-  alterparam sign = $sign
-  echo "search $phase at code $code, sign $sign"
-
-  let edge = $center_a - $span
-  set lo_a = "$&edge"
-  let edge = $center_a + $span
-  set hi_a = "$&edge"
-  let edge = $center_b - $span
-  set lo_b = "$&edge"
-  let edge = $center_b + $span
-  set hi_b = "$&edge"
-  set step = 0
-  repeat $steps
-    let try_a = ($lo_a + $hi_a)/2
-    let try_b = ($lo_b + $hi_b)/2
-    alterparam diff_a = $&try_a
-    alterparam diff_b = $&try_b
-    reset
-    save v(xdut.oe) v(xdut.ol) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
-    tran 25p 2.8n
-    meas tran early_out_a find v(xdut.oe) at=$end_a
-    meas tran late_out_a find v(xdut.ol) at=$end_a
-    meas tran early_out_b find v(xdut.oe) at=$end_b
-    meas tran late_out_b find v(xdut.ol) at=$end_b
-    meas tran early_a find v(xdut.c1) at=$t_a
-    meas tran late_a find v(xdut.c2) at=$t_a
-    meas tran early_b find v(xdut.c3) at=$t_b
-    meas tran late_b find v(xdut.c4) at=$t_b
-    let seen_a = early_a - late_a
-    let seen_b = early_b - late_b
-    if $phase = 0
-      if $step = 0
-        set zero_a = "$&seen_a"
-        set zero_b = "$&seen_b"
-      end
-      if $step = 1
-        let gain = (seen_a - $zero_a)/try_a
-        set gain_a0 = "$&gain"
-        let gain = (seen_b - $zero_b)/try_b
-        set gain_b0 = "$&gain"
-      end
-    end
-
-    * Take the decision from the comparator outputs as the strobe ends
-    if early_out_a < late_out_a
-      set hi_a = "$&try_a"
-    else
-      set lo_a = "$&try_a"
-    end
-    if early_out_b < late_out_b
-      set hi_b = "$&try_b"
-    else
-      set lo_b = "$&try_b"
-    end
-    let ua = try_a*1e6
-    let ub = try_b*1e6
-    let mva = seen_a*1000
-    let mvb = seen_b*1000
-    echo "  step $step: pair A $&ua uA, $&mva mV, pair B $&ub uA, $&mvb mV"
-    let next = $step + 1
-    set step = "$&next"
-    destroy all
-  end
-
-  * Refer each trip point to the differential integrator voltage
-  let trip = $gain_a0*($lo_a + $hi_a)/2*1000
-  set trip_a = "$&trip"
-  let trip = $gain_b0*($lo_b + $hi_b)/2*1000
-  set trip_b = "$&trip"
-  echo "search $phase: pair A trips at $trip_a mV, pair B at $trip_b mV"
-  if $phase = 0
-    set trip_a0 = $trip_a
-    set trip_b0 = $trip_b
-  end
-  if $phase = 1
-    let step_mv = abs($trip_a + $trip_b - $trip_a0 - $trip_b0)/2/16
-    set lsb = "$&step_mv"
-    set full_a = $trip_a
-    set full_b = $trip_b
-  end
-  let next = $phase + 1
-  set phase = "$&next"
-end
-
-* Keep the better of the two codes
-let worst_first = max(abs($first_a), abs($first_b))
-let worst_second = max(abs($trip_a), abs($trip_b))
-let residual_mv = worst_second
-let trim_a_mv = $trip_a
-let trim_b_mv = $trip_b
-let best_code = $code
-if worst_first < worst_second
-  let residual_mv = worst_first
-  let trim_a_mv = $first_a
-  let trim_b_mv = $first_b
-  let best_code = $first_code
-end
-
-* Report magnitudes for the worse pair
-let untrimmed_mv = max(abs($trip_a0), abs($trip_b0))
-let trip_a_mv = $trip_a0
-let trip_b_mv = $trip_b0
-let lsb_mv = $lsb
-let best_sign = $sign
-print untrimmed_mv residual_mv trip_a_mv trip_b_mv trim_a_mv trim_b_mv lsb_mv best_code best_sign
+set wr_singlescale
+set wr_vecnames
+save v(strobe) v(sela) v(dout) v(done) v(stage1) v(stage0)
++ v(xcore.c1) v(xcore.c2) v(xcore.c3) v(xcore.c4)
++ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trims)
+echo "offset: calibrating, then searching each pair's trip point with the held code and with code 0"
+tran 5p 84n 0 25p
+let strobe = v(strobe)
+let sela = v(sela)
+let dout = v(dout)
+let done = v(done)
+let stage1 = v(stage1)
+let stage0 = v(stage0)
+let c1 = v(xcore.c1)
+let c2 = v(xcore.c2)
+let c3 = v(xcore.c3)
+let c4 = v(xcore.c4)
+let trim4 = v(trim4)
+let trim3 = v(trim3)
+let trim2 = v(trim2)
+let trim1 = v(trim1)
+let trim0 = v(trim0)
+let trims = v(trims)
+wrdata offset.dat strobe sela dout done stage1 stage0 c1 c2 c3 c4 trim4 trim3 trim2 trim1 trim0 trims
 .endc

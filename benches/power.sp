@@ -2,22 +2,33 @@
 
 .include ../circuits/hamper.spice
 .include ../build/rtl/hamper_calibrator.spice
+.include ../build/rtl/held_state.spice
 .include drive.spice
-.include ../build/stimuli/chain.spice
+.include ../build/stimuli/power.spice
 
-.param period=800p td=80p edge=30p release=3.0n
+.param period=800p td=80p edge=30p release=1n reset_at_start=0
 
-* chain at gain x8, calibrator as kit cells
+* chain at code 111, calibrator as kit cells
 xdut vdd vss inp inn ibias clk ph0 ph90 ph180 ph270 vdd vdd vdd rst_n done dout doutb hamper
 cprobe doutb vss 5f
 
 .control
 save v(done) v(vdd) i(vdd)
-tran 2p 75.2n 0 5p
-let milliwatts = -1000*v(vdd)*i(vdd)
 
-* Average over calibration, then over 16 symbols at 50 mV after the first two
-meas tran done_at when v(done)=0.6 rise=1
-meas tran calibration_mw avg milliwatts from=3.1n to=$&done_at
-meas tran supply_mw avg milliwatts from=61.6n to=74.4n
+* Run the pattern with the code held and the calibrator's clocks stopped
+echo "power: 16 symbols at 50 mV with the calibrator held"
+tran 2p 16.8n 0 5p
+let milliwatts = -1000*v(vdd)*i(vdd)
+meas tran held_done_v find v(done) at=16.6n
+meas tran supply_mw avg milliwatts from=3.2n to=16n
+destroy all
+
+* Run a calibration from reset at zero input
+echo "power: calibrating from reset"
+alterparam reset_at_start=1
+alterparam release=1n
+reset
+tran 2p 9.4n 0 5p
+let milliwatts = -1000*v(vdd)*i(vdd)
+meas tran calibration_mw avg milliwatts from=2.08n to=9.28n
 .endc

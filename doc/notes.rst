@@ -72,8 +72,8 @@ Chain
 Stimulus breakpoints slowed the chain
    A PWL carrier with 20 points a cycle put a breakpoint every 5 ps, and ngspice cut its step after each one. The bench now multiplies a sine by a PWL envelope that changes only at slot boundaries, where the carrier is zero, which halved the run time.
 
-Chain fails at the slow corners (open)
-   In the CI run of commit 05255ed, at ss_1p08V_85C and ss_1p08V_m20C the calibrator drove the trim to code -31, its end of range, and every decision then read 0. The comparator resolves late at 1.08 V, carries about +10 to +12 mV of systematic offset there, and the latch reaches the TSPC only about 100 ps before the strobe falls. At ff_1p32V_m20C 6 of 63 decisions at 50 mV were wrong. This is open.
+Early integrators started low at the slow corners
+   In the CI run of commit 05255ed the calibrator drove the trim to code -31 at ss_1p08V_85C and ss_1p08V_m20C, and every decision then read 0. The first version of this note blamed the comparator, which was wrong. The review of the first cut read the ``chain`` waveforms at ss_1p08V_m20C, where the comparator resolved in about 150 ps. The reset of C1 and C3 started only once their pair's PMOS mux select had risen, 319 ps into the slot, and so lasted 135 ps (235 ps at typical). C1 and C3 then began integrating near 0.93 V while C2 and C4 began at VDD, and the 150 mV imbalance was beyond the trim's span of about 15 mV. Each reset is now decoded on its own and ends 60 to 80 ps before its capacitor's slot.
 
 Chain fails at 2.5 Gb/s (open)
    With 200 ps slots the decoder's lag of about 94 ps and the Gm's delay take half a slot. In the same run every decision at 2.5 Gb/s read 0, so 32 of 63 were wrong. This stretch row is open.

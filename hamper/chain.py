@@ -10,8 +10,9 @@ import numpy as np
 from . import decisions, stimuli
 from .waveforms import WaveformError, crossings, read_table, value_at
 
-COLUMNS = ["clk", "rst_n", "done", "dout", "strobe", "sap", "san", "int1", "int2", "int3", "int4",
+COLUMNS = ["clk", "ph0", "sela", "rst_n", "done", "dout", "strobe", "sap", "san", "int1", "int2", "int3", "int4",
            "trim4", "trim3", "trim2", "trim1", "trim0", "trims"]
+INTEGRATORS = ("int1", "int2", "int3", "int4")
 LEAD_IN = 2
 
 
@@ -58,9 +59,55 @@ def figures(table, vdd, start, period, latency):
         result[f"sent_{label}"] = "".join(map(str, bits))
         result[f"got_{label}"] = "".join(map(str, decided[chosen]))
 
+    # Decision difference at 20 mV
+    differences = decision_differences(table, vdd, starts, period)
+    chosen = slice(block + LEAD_IN, 2 * block)
+    signed = [difference if bit == 0 else -difference for (bit, _), difference in zip(pattern[chosen], differences[chosen])]
+    result["min_difference_20mv_mv"] = 1e3 * min(signed)
+
     # Headroom
     window = (time >= start) & (time <= starts[-1] + period)
-    result["min_integrator_v"] = float(min(table[name][window].min() for name in ("int1", "int2", "int3", "int4")))
+    result["min_integrator_v"] = float(min(table[name][window].min() for name in INTEGRATORS))
+    for name, value in start_voltages(table, vdd, start, starts[-1] + period).items():
+        result[f"start_{name}_v"] = value
+    return result
+
+
+def decision_differences(table, vdd, starts, period):
+    """Late minus early integrator voltage where the strobe that decides each symbol rises.
+
+    A symbol is decided in the slot that follows it. SELA high at that moment
+    means the pair C1/C2 holds it, low means C3/C4.
+    """
+    time = table["time"]
+    rises = crossings(time, table["strobe"], vdd / 2, rising=True)
+    result = []
+    for begin in starts:
+        inside = rises[(rises > begin + period) & (rises <= begin + 2 * period)]
+        if len(inside) != 1:
+            raise WaveformError(f"{len(inside)} strobes for the symbol at {begin:.4g} s, not one")
+        moment = inside[0]
+        early, late = ("int1", "int2") if value_at(time, table["sela"], moment)[0] > vdd / 2 else ("int3", "int4")
+        result.append(float(value_at(time, table[late], moment)[0] - value_at(time, table[early], moment)[0]))
+    return result
+
+
+def start_voltages(table, vdd, begin, end):
+    """Lowest voltage of each integrator at the clock edges that open its slot.
+
+    C1 and C2 integrate in the two slots while PH0 is high, C3 and C4 in the
+    two while it is low. The early capacitor opens on the rising CLK edge and
+    the late one on the falling edge.
+    """
+    time = table["time"]
+    result = {}
+    for name, rising, phase_high in (("int1", True, True), ("int2", False, True), ("int3", True, False), ("int4", False, False)):
+        edges = crossings(time, table["clk"], vdd / 2, rising=rising)
+        edges = edges[(edges >= begin) & (edges <= end)]
+        edges = edges[(value_at(time, table["ph0"], edges) > vdd / 2) == phase_high]
+        if not len(edges):
+            raise WaveformError(f"no clock edge opens {name}")
+        result[name] = float(value_at(time, table[name], edges).min())
     return result
 
 

@@ -9,7 +9,7 @@ RTL_PYTHON    ?= python3
 
 .PHONY: rtl calibrator-test calibrator-sta
 
-rtl: $(RTL_BUILD)/calibrator.vvp $(RTL_BUILD)/calibrator_tb.vvp $(RTL_BUILD)/hamper_calibrator.spice
+rtl: $(RTL_BUILD)/calibrator.vvp $(RTL_BUILD)/calibrator_tb.vvp $(RTL_BUILD)/offset_search.vvp $(RTL_BUILD)/hamper_calibrator.spice $(RTL_BUILD)/held_state.spice
 
 # Link the kit cells for the synthesis script
 $(RTL_BUILD)/stdcell:
@@ -35,6 +35,10 @@ $(RTL_BUILD)/kit_cells.v: $(STDCELL_V) rtl/rtl.mk
 $(RTL_BUILD)/calibrator.vvp: rtl/calibrator.sv $(RTL_BUILD)/kit_cells.v
 	iverilog -g2012 -o $@ rtl/calibrator.sv $(RTL_BUILD)/kit_cells.v $(STDCELL_UDP)
 
+# Compile the offset bench's search around the calibrator
+$(RTL_BUILD)/offset_search.vvp: benches/offset_search.sv rtl/calibrator.sv $(RTL_BUILD)/kit_cells.v
+	iverilog -g2012 -o $@ benches/offset_search.sv rtl/calibrator.sv $(RTL_BUILD)/kit_cells.v $(STDCELL_UDP)
+
 $(RTL_BUILD)/calibrator_tb.vvp: rtl/calibrator_tb.sv rtl/calibrator.sv $(RTL_BUILD)/kit_cells.v
 	iverilog -g2012 -o $@ rtl/calibrator_tb.sv rtl/calibrator.sv $(RTL_BUILD)/kit_cells.v $(STDCELL_UDP)
 
@@ -47,6 +51,10 @@ $(RTL_BUILD)/calibrator_synth.v: rtl/calibrator.sv flow/synth.ys | $(RTL_BUILD)/
 
 $(RTL_BUILD)/hamper_calibrator.spice: $(RTL_BUILD)/calibrator_synth.v flow/netlist.py
 	$(RTL_PYTHON) flow/netlist.py $< $(STDCELL_SPICE) $@
+
+# Start the power bench's calibrator with its code held
+$(RTL_BUILD)/held_state.spice: $(RTL_BUILD)/hamper_calibrator.spice flow/held_state.py
+	$(RTL_PYTHON) flow/held_state.py $< $@
 
 calibrator-sta: $(RTL_BUILD)/calibrator_synth.v
 	sta -exit flow/sta_slow.tcl

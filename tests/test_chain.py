@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from hamper import chain, decisions, stimuli
@@ -90,3 +91,33 @@ def test_written_table_round_trip_and_truncation(tmp_path):
 def test_tally_counts_lengths_that_differ_as_a_fault():
     with pytest.raises(ValueError):
         decisions.tally([0, 1], [0], [True])
+
+
+def test_smallest_decision_difference_at_20mv_is_signed():
+    print("checking the smallest correct-signed difference at 20 mV")
+    pattern = stimuli.chain_pattern()
+    differences = [10e-3 if bit == 0 else -10e-3 for bit, _ in pattern]
+    differences[75] = 3e-3 if pattern[75][0] == 0 else -3e-3
+    differences[100] = 7e-3 if pattern[100][0] == 0 else -7e-3
+    assert run(synthetic.chain_table(differences=differences))["min_difference_20mv_mv"] == pytest.approx(3.0, abs=0.01)
+    differences[100] = -2e-3 if pattern[100][0] == 0 else 2e-3
+    assert run(synthetic.chain_table(differences=differences))["min_difference_20mv_mv"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_differences_at_50mv_are_not_taken_for_20mv():
+    differences = [10e-3 if bit == 0 else -10e-3 for bit, _ in stimuli.chain_pattern()]
+    differences[20] = -differences[20]
+    assert run(synthetic.chain_table(differences=differences))["min_difference_20mv_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_start_voltage_of_each_integrator():
+    print("checking the start voltage at the edge that opens each integrator")
+    table = synthetic.chain_table()
+    time = table["time"]
+    falls = synthetic.START + 0.48e-9 + synthetic.PERIOD * np.arange(40)
+    falls = [moment for moment in falls if table["ph0"][np.searchsorted(time, moment)] > 0.6]
+    opening = np.searchsorted(time, falls[3])
+    table["int2"][opening - 2: opening + 2] = 0.93
+    result = run(table)
+    assert result["start_int2_v"] == pytest.approx(0.93, abs=1e-3)
+    assert result["start_int1_v"] == pytest.approx(1.0) and result["start_int4_v"] == pytest.approx(1.0)
