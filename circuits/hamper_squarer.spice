@@ -29,15 +29,18 @@ XM2P SQR VB XR VSS sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=
 XM2N SQR VB XR VSS sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ copy of XM1N
 
 * flipped voltage followers
-XMFP FVFY VF XP VSS sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ follower, 15 uA, larger than a pair device to cut its offset
-XMSP XP FVFG VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ sinks 75 uA with XP near 0.2 V
-XMBP FVFY BIASP VDD VDD sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ 15 uA follower bias
-XMFN YN VF XN VSS sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ copy of XMFP
-XMSN XN YN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ copy of XMSP
-XMBN YN BIASP VDD VDD sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ copy of XMBP
-XMFR YR VF XR VSS sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ copy of XMFP
-XMSR XR YR VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.6u ps=33.2u $ twice XMSP, takes both replica devices
-XMBR YR BIASP VDD VDD sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ copy of XMBP
+* Noise of a follower and of its bias PMOS moves XP or XN by the noise current
+* over the follower's gm, and the squaring device turns that into drain
+* current, so the followers run at 45 uA with wide bias devices.
+XMFP FVFY VFF XP VSS sg13_lv_nmos w=6u l=0.26u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u $ follower, 45 uA, three times XMBF
+XMSP XP FVFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u $ sinks 105 uA with XP near 0.2 V
+XMBP FVFY BIASP VDD VDD sg13_lv_pmos w=18u l=1u ng=9 ad=3.42p as=3.96p pd=22.2u ps=27.1u $ 45 uA follower bias
+XMFN YN VFF XN VSS sg13_lv_nmos w=6u l=0.26u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u $ copy of XMFP
+XMSN XN YN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u $ copy of XMSP
+XMBN YN BIASP VDD VDD sg13_lv_pmos w=18u l=1u ng=9 ad=3.42p as=3.96p pd=22.2u ps=27.1u $ copy of XMBP
+XMFR YR VFF XR VSS sg13_lv_nmos w=6u l=0.26u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u $ copy of XMFP
+XMSR XR YR VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14 ad=5.32p as=5.92p pd=33.3u ps=38u $ takes both replica devices and the follower, 165 uA
+XMBR YR BIASP VDD VDD sg13_lv_pmos w=18u l=1u ng=9 ad=3.42p as=3.96p pd=22.2u ps=27.1u $ copy of XMBP
 
 * diode loads
 * Each load is a diode with its cascode inside the loop, so its own drain sits
@@ -61,12 +64,13 @@ XCAP VCP VDD cap_cmim w=12u l=12u $ about 220 fF, holds the cascode gates still
 * Vgs above it, and XMBF puts XP, XN and XR on XREF through the followers, so
 * each pair device runs at 60 uA whatever the follower's own size.
 XMB VB VB XREF VSS sg13_lv_nmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u $ 15 uA, a little denser than a pair device, whose drain sits lower
-XMPB VB BIASP VDD VDD sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ 15 uA, same as XMBP
-XMBF VF VF XREF VSS sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ copy of XMFP
-XMPF VF BIASP VDD VDD sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ 15 uA, same as XMBP
+XMPB VB BIASP VDD VDD sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ 15 uA, a third of XMBP
+XMBF VF VF XREF VSS sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ a third of XMFP at a third of its current
+XMPF VF BIASP VDD VDD sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ 15 uA, a third of XMBP
 XRX XREF VSS VSS rppd w=0.5u l=13u $ about 7 kohm, 30 uA sets XP, XN and XR near 0.2 V
 XCVB VB VSS cap_cmim w=10u l=10u $ about 150 fF, holds the replica gates still
-XCVF VF VSS cap_cmim w=8u l=8u $ about 100 fF, an AC ground for the follower gates
+XRVF VF VFF VSS rppd w=0.5u l=58u $ about 30 kohm
+XCVF VFF VSS cap_cmim w=12u l=12u $ about 220 fF, with XRVF keeps the bias noise off the follower gates above 25 MHz
 
 * PMOS bias line
 XMN1 BIASP IBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 5 uA unit of the bias master

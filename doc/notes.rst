@@ -30,6 +30,30 @@ Squarer gain low
 AC bias tee stalled
    A 1 H inductor in the AC bench took about 20 Newton iterations a step, and 1 to 10 mH stalled one mismatch sample with "timestep too small" at an output leg's internal node. The bench uses 200 µH.
 
+Burst charge arrived after its window
+   With the windows 90 ps behind the bursts, an isolated 20 mV burst left only 1.09 mV of early-minus-late difference at typical and 0.16 mV at ss_1p08V_85C (``gm_ac``), because the squarer and Gm took about 300 ps to bring the charge to the integrator. The AC bandwidth, read against a 200 MHz reference, hides that delay. The follower input now runs at 56 µA, every unit of the output mirror at 27 µA, and the windows sit 300 ps behind the bursts, where every corner keeps at least 94% of its best difference.
+
+Sense leg disturbed the output cascode bias
+   Every burst moved VCASC by about 1.8 mV and left a tail of about 0.1 µA for several nanoseconds, because the servo's sense leg returned its share of the signal through XRS into VCASC. The sense resistor, the servo's reference input and the sense cascodes now sit on a copy of the cascode bias (VSERVO). With only the resistor moved, the servo latched at start-up with 808 µA at the output, because the sense leg pulled VSERVO to 0.07 V.
+
+Servo fed the signal back into the replica path
+   The AC gain was 18.5 at 20 MHz but 11.8 at 160 MHz, because the servo's Miller feedforward pushed the signal into the replica path. Filtering that path flattened the response but cut the bandwidth from 1.37 to 1.05 GHz, so the replica squarer's output is filtered (32 kΩ and 220 fF) ahead of the replica copies instead, and the servo path is kept.
+
+Follower noise dominated the decision noise
+   Noise on XP and XN is the follower's noise current over its gm, amplified by the squaring pair. At 15 µA the followers and their bias made up 48% of the decision noise. At 45 µA with a filtered gate line, the noise at typical fell from 15.9 to about 10.2 mV before the gain was raised. The wider followers load XP and XN at 10 GHz and cost about 12% of the conversion.
+
+Gain is traded against bandwidth (open)
+   The Gm trades gain for bandwidth at a product of about 18 to 20 GHz, set by the f_T of the mirror units and by headroom. At ss_1p08V_85C with the integrator at 0.61 V, OUT sits at 0.37 V and the output cascode is already in triode. Twice the output legs gave 27.0 dB at 0.99 GHz, a three-unit input against 16 legs 24.4 dB but 0.999 GHz at ss_1p08V_85C, and a four-unit input against 24 legs 25.2 dB at 1.005 GHz. The design keeps x15.4 at 1.18 GHz or more, with half of the output DC returned by PMOS copies of the servo's set reference. Returning half of the current doubles the relative spread of the rest, so the net DC spans 56 to 155 µA over 16 samples at typical (one above the 132 µA budget). This is open.
+
+Decision signal-to-noise ratio below 1 (open)
+   With the windows 300 ps behind the bursts the ratio is 0.34 to 0.46 over the corners (``gm_ac``). At typical the followers and their bias still carry 38% of the noise power, the diode load 18% and the squaring pair 13%. The squaring pair and its load alone, with the 250 Ω source, give 7.5 mV, which limits the ratio to about 0.67 at this gain and window placement, so the squarer's conversion against its own noise must rise before the row can be met.
+
+Replica filter at the subtraction gates narrowed the bandwidth
+   An RC filter of 48 kΩ and 220 fF at the subtraction gates removed the replica's noise but dropped the bandwidth below 1 GHz, through the same servo path. It was taken out.
+
+Shared filtered source node halved the signal
+   Holding the squarer's sources through 250 Ω each on one node with 3 pF cut the noise from 15.8 to 7.4 mV but halved the conversion, because the burst moved the shared node and with it the replica pair. It was taken out.
+
 Core
 ----
 
