@@ -17,15 +17,16 @@ build: stimuli rtl
 
 stimuli: $(STIMULI)
 
-# Data start 75 symbol clocks after reset release, after a calibration of up to 71 cycles
+# Data start 75 symbol clocks after reset release, after a calibration of up to 71 cycles.
+# Each burst starts 100 ps after its phase edge, so that the windows trail it by the Gm's delay.
 build/stimuli/chain.spice: hamper/stimuli.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) -m hamper.stimuli $@ --start-ns 60 --slot-ps 400 --seed 1
+	$(PYTHON) -m hamper.stimuli $@ --start-ns 60.1 --slot-ps 400 --seed 1
 
 # Power is taken over 16 symbols from 3.2 ns, with the calibrator already held
 build/stimuli/power.spice: hamper/stimuli.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) -m hamper.stimuli $@ --start-ns 1.6 --slot-ps 400 --seed 1
+	$(PYTHON) -m hamper.stimuli $@ --start-ns 1.7 --slot-ps 400 --seed 1
 
 build/stimuli/fast.spice: hamper/stimuli.py Makefile
 	@mkdir -p $(@D)

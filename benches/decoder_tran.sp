@@ -1,18 +1,21 @@
 * Hamper decoder transient bench
 
-.param tslot=400p tedge=30p td=80p t0=200p
+.param tslot=400p tedge=30p td=50p t0=200p
+.param skew=0
 .param tper={4*tslot}
 
 * Supplies, the decoder on its own for the power figure
 vdd vdd 0 {vdd}
 vdec vdec 0 {vdd}
+vlow vlow 0 0.6
 
 * Phases and clock through kit inverters
-* Each source is the complement of its phase, because the inverter flips it.
-vph0 p0_n 0 pulse({vdd} 0 {t0} {tedge} {tedge} {2*tslot - tedge} {tper})
-vph90 p1_n 0 pulse({vdd} 0 {t0 + tslot} {tedge} {tedge} {2*tslot - tedge} {tper})
-vph180 p2_n 0 pulse({vdd} 0 {t0 + 2*tslot} {tedge} {tedge} {2*tslot - tedge} {tper})
-vph270 p3_n 0 pulse(0 {vdd} {t0 + tslot} {tedge} {tedge} {2*tslot - tedge} {tper})
+* Each source is the complement of its phase, because the inverter flips it. The skew
+* parameter moves the phases against CLK.
+vph0 p0_n 0 pulse({vdd} 0 {t0 + skew} {tedge} {tedge} {2*tslot - tedge} {tper})
+vph90 p1_n 0 pulse({vdd} 0 {t0 + skew + tslot} {tedge} {tedge} {2*tslot - tedge} {tper})
+vph180 p2_n 0 pulse({vdd} 0 {t0 + skew + 2*tslot} {tedge} {tedge} {2*tslot - tedge} {tper})
+vph270 p3_n 0 pulse(0 {vdd} {t0 + skew + tslot} {tedge} {tedge} {2*tslot - tedge} {tper})
 vclk clk_n 0 pulse({vdd} 0 {t0 + td} {tedge} {tedge} {tslot - tedge} {2*tslot})
 xiph0 p0 p0_n vdd 0 sg13g2_inv_4
 xiph90 p1 p1_n vdd 0 sg13g2_inv_4
@@ -46,10 +49,6 @@ xcintb0 intb0 0 cparasitic c=9f
 xcintb1 intb1 0 cparasitic c=9f
 xcintb2 intb2 0 cparasitic c=9f
 xcintb3 intb3 0 cparasitic c=9f
-xlrst0 vdd rstb0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-xlrst1 vdd rstb1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-xlrst2 vdd rstb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-xlrst3 vdd rstb3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xlsela1 0 sela 0 0 sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xlsela2 0 sela 0 0 sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xlselb1 0 selb 0 0 sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -69,285 +68,442 @@ xltspcp strobe_t strobe vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p 
 xltspcn strobe_t strobe 0 0 sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xcstrobe strobe 0 cparasitic c=2f
 
+* Reset switches and integrators as drawn in the core
+* Node ck is integrator C(k+1). The switch model stands in for the Gm and pulls each
+* integrator to 0.6 V while its steering gate is open, so every reset starts from
+* there. The 25 fF covers the steering and mux junctions and the comparator input
+* joined through the mux.
+.model discharge sw vt=0.8 vh=0.05 ron=100 roff=1e12
+xlrst0 c0 rstb0 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
+xlrst1 c1 rstb1 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
+xlrst2 c2 rstb2 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
+xlrst3 c3 rstb3 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
+xc0a c0 0 cap_cmim w=5.72u l=5.72u
+xc0b c0 0 cap_cmim w=5.72u l=5.72u
+xc0c c0 0 cap_cmim w=5.72u l=5.72u
+xc0d c0 0 cap_cmim w=5.72u l=5.72u
+xc1a c1 0 cap_cmim w=5.72u l=5.72u
+xc1b c1 0 cap_cmim w=5.72u l=5.72u
+xc1c c1 0 cap_cmim w=5.72u l=5.72u
+xc1d c1 0 cap_cmim w=5.72u l=5.72u
+xc2a c2 0 cap_cmim w=5.72u l=5.72u
+xc2b c2 0 cap_cmim w=5.72u l=5.72u
+xc2c c2 0 cap_cmim w=5.72u l=5.72u
+xc2d c2 0 cap_cmim w=5.72u l=5.72u
+xc3a c3 0 cap_cmim w=5.72u l=5.72u
+xc3b c3 0 cap_cmim w=5.72u l=5.72u
+xc3c c3 0 cap_cmim w=5.72u l=5.72u
+xc3d c3 0 cap_cmim w=5.72u l=5.72u
+xcp0 c0 0 cparasitic c=25f
+xcp1 c1 0 cparasitic c=25f
+xcp2 c2 0 cparasitic c=25f
+xcp3 c3 0 cparasitic c=25f
+sdis0 c0 vlow int0 0 discharge
+sdis1 c1 vlow int1 0 discharge
+sdis2 c2 vlow int2 0 discharge
+sdis3 c3 vlow int3 0 discharge
+
 .control
 save v(vdd) v(p0) v(p1) v(p2) v(p3) v(clk) v(int0) v(int1) v(int2) v(int3)
 + v(intb0) v(intb1) v(intb2) v(intb3) v(rstb0) v(rstb1) v(rstb2) v(rstb3)
-+ v(sela) v(selab) v(selb) v(selbb) v(strobe) i(vdec)
-echo "decoder_tran: simulating 5.6 ns"
-tran 1p 5.6n
-echo "decoder_tran: measuring the third period"
++ v(sela) v(selab) v(selb) v(selbb) v(strobe) v(c0) v(c1) v(c2) v(c3)
++ v(xdut.latch_t) v(xdut.latch_c) v(xdut.edge_t) v(xdut.edge_c) i(vdec)
+echo "decoder_tran: simulating 4.2 ns"
+tran 4p 4.2n
+echo "decoder_tran: measuring the second period"
 
-* Take the third period
+* Set the levels and the measured period
+* Boundary n of the period starts slot n mod 4 at CLK edge n, which rises for even n.
+* The period starts at the first rising CLK edge after 1.65 ns.
 let tslot = 400p
-let tm = 200p + 2*1.6n
 let vmid = v(vdd)[0]/2
-let vlow = 0.1*v(vdd)[0]
-let vhigh = 0.9*v(vdd)[0]
+let vquiet = 0.02*v(vdd)[0]
 set vmid = "$&vmid"
-set vlow = "$&vlow"
-set vhigh = "$&vhigh"
+set vquiet = "$&vquiet"
 let missing = 0
+let tm = 0
+meas tran tm when v(clk)=$vmid rise=1 td=1.65n
 
-* Find the rising phase at each boundary
-* Boundary n starts slot n mod 4, and its rising phase is the reference for every lag.
-let edge = vector(5)
+* Find the CLK and phase edges, boundaries -1 to 4
+let clk_edge = vector(6)
+let phase = vector(6)
 let n = 0
-repeat 5
-  let k = n
-  if n > 3
-    let k = n - 4
+repeat 6
+  let k = n - 1
+  if k < 0
+    let k = 3
   end
-  let t = tm + n*tslot - 150p
-  set k = "$&k"
+  if k > 3
+    let k = k - 4
+  end
+  let t = tm + (n - 1)*tslot - 120p
   set t = "$&t"
+  set k = "$&k"
+  let found = 0
+  let even = n - 2*floor(n/2)
+  if even = 1
+    meas tran found when v(clk)=$vmid rise=1 td=$t
+  else
+    meas tran found when v(clk)=$vmid fall=1 td=$t
+  end
+  let clk_edge[n] = found
+  let t = tm + (n - 1)*tslot - 260p
+  set t = "$&t"
+  let found = 0
   meas tran found when v(p$k)=$vmid rise=1 td=$t
-  let edge[n] = found
+  let phase[n] = found
   let n = n + 1
 end
-let t = tm - 50p
-set t = "$&t"
-meas tran clk0 when v(clk)=$vmid rise=1 td=$t
-let t = tm + 2*tslot - 50p
-set t = "$&t"
-meas tran clk2 when v(clk)=$vmid rise=1 td=$t
-let t = tm + 4*tslot - 50p
-set t = "$&t"
-meas tran clk4 when v(clk)=$vmid rise=1 td=$t
+if vecmin(clk_edge) < 100p
+  let missing = missing + 1
+end
+if vecmin(phase) < 100p
+  let missing = missing + 1
+end
 
-* Measure steering at every boundary
-let lag_sum = 0
-let lag_max = 0
-let lag_min = 1e6
-let slot_lag_max = 0
-let slot_lag_min = 1e6
-let gap_max = 0
+* Measure each boundary
+* A slot opens when the first of its two gates turns on and closes when the last
+* turns off. Index n + 1 holds boundary n.
+let open = vector(6)
+let nopen = vector(6)
+let close = vector(6)
+let gap_max = -1e6
 let gap_min = 1e6
-let lead_min = 1e6
-let lags = vector(4)
-let n = 0
+let lag_max = -1e6
+let lag_min = 1e6
+let crossing_max = 0
+let open_even = 0
+let open_odd = 0
+let n = 1
 repeat 5
-  let k = n
-  if n > 3
-    let k = n - 4
+  let k = n - 1
+  if k > 3
+    let k = k - 4
   end
   let p = k - 1
   if k = 0
     let p = 3
   end
-  let t = tm + n*tslot - 150p
   set k = "$&k"
   set p = "$&p"
+  let ref = clk_edge[n]
+  let t = ref - 10p
   set t = "$&t"
-  let ref = edge[n]
   let on_n = 0
   let on_p = 0
   let off_n = 0
   let off_p = 0
-  let rst_up = 0
   meas tran on_n when v(int$k)=$vmid rise=1 td=$t
   meas tran on_p when v(intb$k)=$vmid fall=1 td=$t
   meas tran off_n when v(int$p)=$vmid fall=1 td=$t
   meas tran off_p when v(intb$p)=$vmid rise=1 td=$t
-  meas tran rst_up when v(rstb$k)=$vmid rise=1 td=$t
-  if min(min(on_n, on_p), min(min(off_n, off_p), rst_up)) < ref
+  if min(min(on_n, on_p), min(off_n, off_p)) < ref
     let missing = missing + 1
   end
-  let lags[0] = (on_n - ref)*1e12
-  let lags[1] = (on_p - ref)*1e12
-  let lags[2] = (off_n - ref)*1e12
-  let lags[3] = (off_p - ref)*1e12
-  let gap = (min(on_n, on_p) - max(off_n, off_p))*1e12
-  let lead = (min(on_n, on_p) - rst_up)*1e12
-  let slot_lag = mean(lags)
-  if n = 0
-    let int_off0 = max(off_n, off_p)
+  let open[n] = min(on_n, on_p)
+  let nopen[n] = on_n
+  let close[n] = max(off_n, off_p)
+  let gap = (open[n] - close[n])*1e12
+  let lag = (open[n] - ref)*1e12
+  let gap_max = max(gap_max, gap)
+  let gap_min = min(gap_min, gap)
+  let lag_max = max(lag_max, lag)
+  let lag_min = min(lag_min, lag)
+
+  * Compare the split clocks
+  * Slots 0 and 2 open as edge_c falls and slots 1 and 3 as edge_t falls, so the
+  * difference of those two delays is the skew that the windows see.
+  let st = 0
+  let sc = 0
+  let et = 0
+  let ec = 0
+  let even = k - 2*floor(k/2)
+  if even = 0
+    meas tran st when v(xdut.latch_t)=$vmid rise=1 td=$t
+    meas tran sc when v(xdut.latch_c)=$vmid fall=1 td=$t
+    meas tran ec when v(xdut.edge_c)=$vmid fall=1 td=$t
+    let et = ec
+  else
+    meas tran st when v(xdut.latch_t)=$vmid fall=1 td=$t
+    meas tran sc when v(xdut.latch_c)=$vmid rise=1 td=$t
+    meas tran et when v(xdut.edge_t)=$vmid fall=1 td=$t
+    let ec = et
   end
-  if n = 2
-    let int_off2 = max(off_n, off_p)
+  if min(min(st, sc), min(et, ec)) < ref
+    let missing = missing + 1
   end
-  if n > 0
-    let lag_sum = lag_sum + slot_lag
-    let lag_max = max(lag_max, vecmax(lags))
-    let lag_min = min(lag_min, vecmin(lags))
-    let slot_lag_max = max(slot_lag_max, slot_lag)
-    let slot_lag_min = min(slot_lag_min, slot_lag)
-    let gap_max = max(gap_max, gap)
-    let gap_min = min(gap_min, gap)
-    let lead_min = min(lead_min, lead)
+  if n < 5
+    if even = 0
+      let open_even = open_even + (ec - ref)/2
+    else
+      let open_odd = open_odd + (et - ref)/2
+    end
   end
-  let a = lags[0]
-  let b = lags[1]
-  let c = lags[2]
-  let d = lags[3]
-  echo "slot $k begins: INT on $&a ps, INTB on $&b ps, slot $p INT off $&c ps, INTB off $&d ps, gap $&gap ps, reset released $&lead ps ahead"
+  let crossing_max = max(crossing_max, abs(st - sc)*1e12)
+  let a = (on_n - ref)*1e12
+  let b = (on_p - ref)*1e12
+  let c = (off_n - ref)*1e12
+  let d = (off_p - ref)*1e12
+  let e = (open[n] - phase[n])*1e12
+  echo "boundary $&k after CLK: INT on $&a ps, INTB on $&b ps, slot $p INT off $&c ps, INTB off $&d ps, gap $&gap ps, opens $&e ps after the phase edge"
   let n = n + 1
 end
-let steer_lag_ps = lag_sum/4
-let slot_lag_spread_ps = slot_lag_max - slot_lag_min
-echo "steer_lag_ps = $&steer_lag_ps"
-echo "steer_lag_max_ps = $&lag_max"
-echo "steer_lag_min_ps = $&lag_min"
-echo "slot_lag_spread_ps = $&slot_lag_spread_ps"
-echo "int_gap_min_ps = $&gap_min"
-echo "int_gap_max_ps = $&gap_max"
-echo "reset_lead_ps = $&lead_min"
+let splitter_skew_ps = abs(open_even - open_odd)*1e12
+let latch_crossing_ps = crossing_max
+let int_gap_min_ps = gap_min
+let int_gap_max_ps = gap_max
+let boundary_lag_min_ps = lag_min
+let boundary_lag_max_ps = lag_max
+echo "splitter_skew_ps = $&splitter_skew_ps"
+echo "latch_crossing_ps = $&latch_crossing_ps"
+echo "int_gap_min_ps = $&int_gap_min_ps"
+echo "int_gap_max_ps = $&int_gap_max_ps"
+echo "boundary_lag_min_ps = $&boundary_lag_min_ps"
+echo "boundary_lag_max_ps = $&boundary_lag_max_ps"
 
-* Measure the mux selects at slots 1 and 3
-let t = tm + tslot - 150p
+* Compare the early and late windows of each pair
+* A window runs from the opening of its steering NMOS to the next one, where the Gm's
+* charge moves on.
+let w0 = (nopen[2] - nopen[1])*1e12
+let w1 = (nopen[3] - nopen[2])*1e12
+let w2 = (nopen[4] - nopen[3])*1e12
+let w3 = (nopen[5] - nopen[4])*1e12
+echo "windows: C1 $&w0 ps, C2 $&w1 ps, C3 $&w2 ps, C4 $&w3 ps"
+let window_diff_ps = max(abs(w0 - w1), abs(w2 - w3))
+echo "window_diff_ps = $&window_diff_ps"
+
+* Measure the strobe in the hold slots 0 and 2
+let st_up = vector(2)
+let st_dn = vector(2)
+let delay_min = 1e6
+let delay_max = -1e6
+let from_clk_max = -1e6
+let from_clk_min = 1e6
+let eval_min = 1e6
+let n = 0
+repeat 2
+  let b = 1 + 2*n
+  let t = clk_edge[b] - 10p
+  set t = "$&t"
+  let up = 0
+  let dn = 0
+  meas tran up when v(strobe)=$vmid rise=1 td=$t
+  let t = up
+  set t = "$&t"
+  meas tran dn when v(strobe)=$vmid fall=1 td=$t
+  if up < clk_edge[b]
+    let missing = missing + 1
+  end
+  if dn < up
+    let missing = missing + 1
+  end
+  let st_up[n] = up
+  let st_dn[n] = dn
+  let delay_min = min(delay_min, (up - close[b])*1e12)
+  let delay_max = max(delay_max, (up - close[b])*1e12)
+  let from_clk_min = min(from_clk_min, (up - clk_edge[b])*1e12)
+  let from_clk_max = max(from_clk_max, (up - clk_edge[b])*1e12)
+  let eval_min = min(eval_min, (dn - up)*1e12)
+  let a = (up - clk_edge[b])*1e12
+  let c = (dn - clk_edge[b + 1])*1e12
+  let slot = 2*n
+  echo "strobe in slot $&slot: rises $&a ps after CLK, falls $&c ps after the next CLK edge"
+  let n = n + 1
+end
+let strobe_delay_min_ps = delay_min
+let strobe_delay_max_ps = delay_max
+let strobe_clk_min_ps = from_clk_min
+let strobe_clk_max_ps = from_clk_max
+let strobe_width_ps = eval_min
+echo "strobe_delay_min_ps = $&strobe_delay_min_ps"
+echo "strobe_delay_max_ps = $&strobe_delay_max_ps"
+echo "strobe_clk_min_ps = $&strobe_clk_min_ps"
+echo "strobe_clk_max_ps = $&strobe_clk_max_ps"
+echo "strobe_width_ps = $&strobe_width_ps"
+
+* Measure the mux at CLK edges 2 and 4
+* Pair B leaves and pair A joins at edge 2, the other way round at edge 4.
+let t = clk_edge[3] - 10p
 set t = "$&t"
+let b_off_n = 0
+let b_off_p = 0
+let a_on_n = 0
+let a_on_p = 0
 meas tran b_off_n when v(selb)=$vmid fall=1 td=$t
 meas tran b_off_p when v(selbb)=$vmid rise=1 td=$t
 meas tran a_on_n when v(sela)=$vmid rise=1 td=$t
 meas tran a_on_p when v(selab)=$vmid fall=1 td=$t
-meas tran rst2_on when v(rstb2)=$vmid fall=1 td=$t
-let t = tm + 3*tslot - 150p
+let t = clk_edge[5] - 10p
 set t = "$&t"
+let a_off_n = 0
+let a_off_p = 0
+let b_on_n = 0
+let b_on_p = 0
 meas tran a_off_n when v(sela)=$vmid fall=1 td=$t
 meas tran a_off_p when v(selab)=$vmid rise=1 td=$t
 meas tran b_on_n when v(selb)=$vmid rise=1 td=$t
 meas tran b_on_p when v(selbb)=$vmid fall=1 td=$t
-meas tran rst0_on when v(rstb0)=$vmid fall=1 td=$t
-let l1 = (b_off_n - edge[1])*1e12
-let l2 = (b_off_p - edge[1])*1e12
-let l3 = (a_on_n - edge[1])*1e12
-let l4 = (a_on_p - edge[1])*1e12
-let l5 = (rst2_on - edge[1])*1e12
-echo "slot 1 begins: SELB off $&l1 ps, SELBB off $&l2 ps, SELA on $&l3 ps, SELAB on $&l4 ps, RSTB2 on $&l5 ps"
-let l1 = (a_off_n - edge[3])*1e12
-let l2 = (a_off_p - edge[3])*1e12
-let l3 = (b_on_n - edge[3])*1e12
-let l4 = (b_on_p - edge[3])*1e12
-let l5 = (rst0_on - edge[3])*1e12
-echo "slot 3 begins: SELA off $&l1 ps, SELAB off $&l2 ps, SELB on $&l3 ps, SELBB on $&l4 ps, RSTB0 on $&l5 ps"
-let sel_off1 = max(b_off_n, b_off_p)
-let sel_off3 = max(a_off_n, a_off_p)
-let sel_gap_min_ps = min(min(a_on_n, a_on_p) - sel_off1, min(b_on_n, b_on_p) - sel_off3)*1e12
-let sel_off_lag_ps = max(sel_off1 - edge[1], sel_off3 - edge[3])*1e12
-let sel_on_lag_ps = max(min(a_on_n, a_on_p) - edge[1], min(b_on_n, b_on_p) - edge[3])*1e12
-let reset_after_sel_ps = min(rst2_on - sel_off1, rst0_on - sel_off3)*1e12
-let reset_start_lag_ps = max(rst2_on - edge[1], rst0_on - edge[3])*1e12
+if min(min(b_off_n, b_off_p), min(a_on_n, a_on_p)) < clk_edge[3]
+  let missing = missing + 1
+end
+if min(min(a_off_n, a_off_p), min(b_on_n, b_on_p)) < clk_edge[5]
+  let missing = missing + 1
+end
+let b_release = max(b_off_n, b_off_p)
+let a_join = min(a_on_n, a_on_p)
+let a_release = max(a_off_n, a_off_p)
+let b_join = min(b_on_n, b_on_p)
+let l1 = (b_release - clk_edge[3])*1e12
+let l2 = (a_join - clk_edge[3])*1e12
+let l3 = (a_release - clk_edge[5])*1e12
+let l4 = (b_join - clk_edge[5])*1e12
+echo "mux at CLK edge 2: pair B released $&l1 ps, pair A joined $&l2 ps after CLK"
+echo "mux at CLK edge 0: pair A released $&l3 ps, pair B joined $&l4 ps after CLK"
+let sel_gap_min_ps = min(a_join - b_release, b_join - a_release)*1e12
+let join_strobe_lead_ps = min(st_up[1] - a_join, st_up[0] + 1.6n - b_join)*1e12
 echo "sel_gap_min_ps = $&sel_gap_min_ps"
-echo "sel_off_lag_ps = $&sel_off_lag_ps"
-echo "sel_on_lag_ps = $&sel_on_lag_ps"
-echo "reset_after_sel_ps = $&reset_after_sel_ps"
-echo "reset_start_lag_ps = $&reset_start_lag_ps"
+echo "join_strobe_lead_ps = $&join_strobe_lead_ps"
 
-* Measure the reset windows
-* C1 and C3 are reset in the slot before their own, C2 and C4 from the mux release
-* two slots ahead.
-let width_early = 1
-let width_late = 1
+* Measure the resets
+* C1 and C3 are reset in the slot before their own, C2 and C4 from the same time up to
+* their own slot. The settling error is taken where RSTB has risen by 2% of VDD, ahead
+* of the step that the switch couples in as it opens, and that step, up to the slot's
+* opening, is reported on its own.
+let rst_on = vector(4)
+let rst_off = vector(4)
+let width_min = 1e6
+let lead_min = 1e6
+let lead_max = -1e6
+let error_max = 0
+let kick = vector(4)
 let n = 0
 repeat 4
   set k = "$&n"
-  let t = tm + 3*tslot - 150p
+  let s = 0
+  let e = n + 1
   if n = 1
-    let t = tm - tslot - 150p
+    let s = 0
+    let e = 2
+  end
+  if n = 0
+    let e = 1
   end
   if n > 1
-    let t = tm + tslot - 150p
+    let s = 2
   end
+  let t = clk_edge[s] - 10p
   set t = "$&t"
+  let rst_dn = 0
   meas tran rst_dn when v(rstb$k)=$vmid fall=1 td=$t
-  let t = rst_dn
+  let t = clk_edge[e] - 10p
   set t = "$&t"
-  meas tran rst_end when v(rstb$k)=$vmid rise=1 td=$t
-  if n = 0
-    let width_early = min(width_early, rst_end - rst_dn)
+  let rst_up = 0
+  meas tran rst_up when v(rstb$k)=$vmid rise=1 td=$t
+  if rst_dn < clk_edge[s]
+    let missing = missing + 1
   end
-  if n = 2
-    let width_early = min(width_early, rst_end - rst_dn)
+  if rst_up < clk_edge[e]
+    let missing = missing + 1
   end
-  if n = 1
-    let width_late = min(width_late, rst_end - rst_dn)
+  let rst_on[n] = rst_dn
+  let rst_off[n] = rst_up
+  let t = clk_edge[e] - 10p
+  set t = "$&t"
+  let rst_edge = 0
+  meas tran rst_edge when v(rstb$k)=$vquiet rise=1 td=$t
+  if rst_edge > rst_up
+    let missing = missing + 1
   end
-  if n = 3
-    let width_late = min(width_late, rst_end - rst_dn)
-  end
+  let t = rst_edge
+  set t = "$&t"
+  let vc = 0
+  meas tran vc find v(c$k) at=$t
+  let t = open[e]
+  set t = "$&t"
+  let vo = 0
+  meas tran vo find v(c$k) at=$t
+  let width = (rst_up - rst_dn)*1e12
+  let lead = (open[e] - rst_up)*1e12
+  let shortfall = (v(vdd)[0] - vc)*1e3
+  let error = max(0, shortfall)
+  let kick[n] = (vo - vc)*1e3
+  let width_min = min(width_min, width)
+  let lead_min = min(lead_min, lead)
+  let lead_max = max(lead_max, lead)
+  let error_max = max(error_max, error)
+  let a = (rst_dn - clk_edge[s])*1e12
+  let c = (rst_up - clk_edge[e])*1e12
+  let cap = n + 1
+  let h = kick[n]
+  echo "reset of C$&cap: starts $&a ps after a CLK edge, ends $&c ps after the slot's CLK edge, $&lead ps ahead of the slot, width $&width ps, $&shortfall mV below VDD before release, release step $&h mV"
   let n = n + 1
 end
-let reset_width_ps = width_early*1e12
-let reset_width_late_ps = width_late*1e12
-echo "reset_width_ps = $&reset_width_ps"
-echo "reset_width_late_ps = $&reset_width_late_ps"
+let reset_width_min_ps = width_min
+let reset_lead_min_ps = lead_min
+let reset_lead_max_ps = lead_max
+let reset_error_mv = error_max
+echo "reset_width_min_ps = $&reset_width_min_ps"
+echo "reset_lead_min_ps = $&reset_lead_min_ps"
+echo "reset_lead_max_ps = $&reset_lead_max_ps"
+echo "reset_error_mv = $&reset_error_mv"
+let reset_step_mv = vecmax(abs(kick))
+let reset_step_diff_mv = max(abs(kick[0] - kick[1]), abs(kick[2] - kick[3]))
+echo "reset_step_mv = $&reset_step_mv"
+echo "reset_step_diff_mv = $&reset_step_diff_mv"
 
-* Measure the strobe in slots 0 and 2
-let t = tm - 50p
-set t = "$&t"
-meas tran st_up0 when v(strobe)=$vmid rise=1 td=$t
-meas tran st_dn0 when v(strobe)=$vmid fall=1 td=$t
-let t = tm + 2*tslot - 50p
-set t = "$&t"
-meas tran st_up2 when v(strobe)=$vmid rise=1 td=$t
-meas tran st_dn2 when v(strobe)=$vmid fall=1 td=$t
-let strobe_clk_delay_ps = max(st_up0 - clk0, st_up2 - clk2)*1e12
-let strobe_rise_ps = max(st_up0 - edge[0], st_up2 - edge[2])*1e12
-let strobe_fall_ps = max(st_dn0 - edge[1], st_dn2 - edge[3])*1e12
-let strobe_width_ps = min(st_dn0 - st_up0, st_dn2 - st_up2)*1e12
-let strobe_settle_ps = min(st_up0 - int_off0, st_up2 - int_off2)*1e12
-let strobe_mux_lead_ps = min(min(b_off_n, b_off_p) - st_dn0, min(a_off_n, a_off_p) - st_dn2)*1e12
-let strobe_reset_lead_ps = min(rst2_on - st_dn0, rst0_on - st_dn2)*1e12
-let strobe_clk_lead_ps = min(clk2 - st_dn0, clk4 - st_dn2)*1e12
-echo "strobe_clk_delay_ps = $&strobe_clk_delay_ps"
-echo "strobe_rise_ps = $&strobe_rise_ps"
-echo "strobe_fall_ps = $&strobe_fall_ps"
-echo "strobe_width_ps = $&strobe_width_ps"
-echo "strobe_settle_ps = $&strobe_settle_ps"
-echo "strobe_mux_lead_ps = $&strobe_mux_lead_ps"
-echo "strobe_reset_lead_ps = $&strobe_reset_lead_ps"
-echo "strobe_clk_lead_ps = $&strobe_clk_lead_ps"
-
-* Measure the edges, 10 to 90 percent
-let t = tm + tslot - 150p
-set t = "$&t"
-meas tran int_rise trig v(int1) val=$vlow rise=1 td=$t targ v(int1) val=$vhigh rise=1 td=$t
-meas tran intb_fall trig v(intb1) val=$vhigh fall=1 td=$t targ v(intb1) val=$vlow fall=1 td=$t
-meas tran sel_rise trig v(sela) val=$vlow rise=1 td=$t targ v(sela) val=$vhigh rise=1 td=$t
-meas tran selb_fall trig v(selab) val=$vhigh fall=1 td=$t targ v(selab) val=$vlow fall=1 td=$t
-meas tran rst_fall trig v(rstb2) val=$vhigh fall=1 td=$t targ v(rstb2) val=$vlow fall=1 td=$t
-meas tran rst_rise trig v(rstb1) val=$vlow rise=1 td=$t targ v(rstb1) val=$vhigh rise=1 td=$t
-meas tran phase_rise trig v(p1) val=$vlow rise=1 td=$t targ v(p1) val=$vhigh rise=1 td=$t
-let phase_rise_ps = phase_rise*1e12
-echo "phase_rise_ps = $&phase_rise_ps"
-let t = tm + 2*tslot - 150p
-set t = "$&t"
-meas tran int_fall trig v(int1) val=$vhigh fall=1 td=$t targ v(int1) val=$vlow fall=1 td=$t
-meas tran intb_rise trig v(intb1) val=$vlow rise=1 td=$t targ v(intb1) val=$vhigh rise=1 td=$t
-let t = tm + 3*tslot - 150p
-set t = "$&t"
-meas tran sel_fall trig v(sela) val=$vhigh fall=1 td=$t targ v(sela) val=$vlow fall=1 td=$t
-meas tran selb_rise trig v(selab) val=$vlow rise=1 td=$t targ v(selab) val=$vhigh rise=1 td=$t
-let t = tm - 50p
-set t = "$&t"
-meas tran st_rise trig v(strobe) val=$vlow rise=1 td=$t targ v(strobe) val=$vhigh rise=1 td=$t
-meas tran st_fall trig v(strobe) val=$vhigh fall=1 td=$t targ v(strobe) val=$vlow fall=1 td=$t
-let int_rise_ps = int_rise*1e12
-let int_fall_ps = int_fall*1e12
-let intb_rise_ps = intb_rise*1e12
-let intb_fall_ps = intb_fall*1e12
-let sel_rise_ps = sel_rise*1e12
-let sel_fall_ps = sel_fall*1e12
-let selb_rise_ps = selb_rise*1e12
-let selb_fall_ps = selb_fall*1e12
-let rstb_rise_ps = rst_rise*1e12
-let rstb_fall_ps = rst_fall*1e12
-let strobe_rise_edge_ps = st_rise*1e12
-let strobe_fall_edge_ps = st_fall*1e12
-echo "int_rise_ps = $&int_rise_ps"
-echo "int_fall_ps = $&int_fall_ps"
-echo "intb_rise_ps = $&intb_rise_ps"
-echo "intb_fall_ps = $&intb_fall_ps"
-echo "sel_rise_ps = $&sel_rise_ps"
-echo "sel_fall_ps = $&sel_fall_ps"
-echo "selb_rise_ps = $&selb_rise_ps"
-echo "selb_fall_ps = $&selb_fall_ps"
-echo "rstb_rise_ps = $&rstb_rise_ps"
-echo "rstb_fall_ps = $&rstb_fall_ps"
-echo "strobe_rise_edge_ps = $&strobe_rise_edge_ps"
-echo "strobe_fall_edge_ps = $&strobe_fall_edge_ps"
-let edge_max_ps = max(max(max(int_rise_ps, int_fall_ps), max(intb_rise_ps, intb_fall_ps)), max(max(sel_rise_ps, sel_fall_ps), max(selb_rise_ps, selb_fall_ps)))
-let edge_max_ps = max(edge_max_ps, max(max(rstb_rise_ps, rstb_fall_ps), max(strobe_rise_edge_ps, strobe_fall_edge_ps)))
-echo "edge_max_ps = $&edge_max_ps"
+* Check the order of events in both hold slots
+* Late gate closes, strobe rises, strobe falls, both resets of the pair start with the
+* mux still on, the mux releases the pair, the other pair joins, and the early
+* capacitor's reset ends before its slot opens.
+let order = 1
+let pair_reset = min(rst_on[0], rst_on[1]) + 1.6n
+let other_reset = min(rst_on[2], rst_on[3])
+if st_up[1] < close[3]
+  let order = 0
+end
+if st_dn[1] > pair_reset
+  let order = 0
+end
+if pair_reset > a_release
+  let order = 0
+end
+if a_release > b_join
+  let order = 0
+end
+if rst_off[0] + 1.6n > open[5]
+  let order = 0
+end
+if a_release > open[5]
+  let order = 0
+end
+if st_up[0] < close[1]
+  let order = 0
+end
+if st_dn[0] > other_reset
+  let order = 0
+end
+if other_reset > b_release
+  let order = 0
+end
+if b_release > a_join
+  let order = 0
+end
+if rst_off[2] > open[3]
+  let order = 0
+end
+if b_release > open[3]
+  let order = 0
+end
+if rst_off[1] > open[2]
+  let order = 0
+end
+if rst_off[3] > open[4]
+  let order = 0
+end
+let event_order_ok = order
+let mux_after_reset_ps = min(a_release - pair_reset, b_release - other_reset)*1e12
+echo "mux_after_reset_ps = $&mux_after_reset_ps"
+echo "event_order_ok = $&event_order_ok"
 
 * Report the supply power over one period
 let tend = tm + 4*tslot

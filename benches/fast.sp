@@ -14,11 +14,15 @@ cprobe doutb vss 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(ph0) v(xdut.sela) v(rst_n) v(done) v(dout) v(xdut.strobe) v(xdut.xcore.oe) v(xdut.xcore.ol)
+save v(clk) v(ph0) v(xdut.sela) v(xdut.int0) v(xdut.int1) v(xdut.int2) v(xdut.int3) v(rst_n) v(done) v(dout) v(xdut.strobe) v(xdut.xcore.oe) v(xdut.xcore.ol)
 + v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.c3) v(xdut.xcore.c4)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(xdut.trims)
 tran 2p 85.2n 0 5p
 let sela = v(xdut.sela)
+let gate1 = v(xdut.int0)
+let gate2 = v(xdut.int1)
+let gate3 = v(xdut.int2)
+let gate4 = v(xdut.int3)
 let strobe = v(xdut.strobe)
 let sap = v(xdut.xcore.oe)
 let san = v(xdut.xcore.ol)
@@ -32,5 +36,5 @@ let trim2 = v(xdut.trim2)
 let trim1 = v(xdut.trim1)
 let trim0 = v(xdut.trim0)
 let trims = v(xdut.trims)
-wrdata chain.dat clk ph0 sela rst_n done dout strobe sap san int1 int2 int3 int4 trim4 trim3 trim2 trim1 trim0 trims
+wrdata chain.dat clk ph0 sela gate1 gate2 gate3 gate4 rst_n done dout strobe sap san int1 int2 int3 int4 trim4 trim3 trim2 trim1 trim0 trims
 .endc

@@ -3,8 +3,8 @@
 .include ../circuits/hamper_decoder.spice
 .include ../circuits/hamper_tspc.spice
 
-.param period=800p td=80p edge=30p release=3.0n
-.param gm_dc=110u step_current=80n
+.param period=800p td=50p edge=30p release=3.0n
+.param gm_dc=100u step_current=80n sample_delay=250p
 
 * Supply
 vdd vdd 0 {vdd}
@@ -33,9 +33,10 @@ xtspc latp latn strobe dout doutb vdd 0 hamper_tspc
 cprobe doutb 0 5f
 
 * Calibrator RTL and the stimulus search in Icarus
-aadc [clk rst_n dout ph0] [clk_d rst_n_d dout_d ph0_d] search_adc
+vsample sample 0 pulse(0 {vdd} {td + sample_delay} {edge} {edge} {period/2 - edge} {period})
+aadc [clk sample rst_n dout ph0] [clk_d sample_d rst_n_d dout_d ph0_d] search_adc
 .model search_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
-asearch [clk_d rst_n_d dout_d ph0_d]
+asearch [clk_d sample_d rst_n_d dout_d ph0_d]
 + [t4_d t3_d t2_d t1_d t0_d ts_d th_d done_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
 + b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d s1_d s0_d] search_rtl
 .model search_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/offset_search.vvp"] delay=20p
@@ -60,19 +61,13 @@ xtsb trims ts_b vdd_drive 0 sg13g2_inv_1
 xtha th_b th_a vdd_drive 0 sg13g2_inv_1
 xthb trimh th_b vdd_drive 0 sg13g2_inv_1
 
-* Slot windows of each pair, +1 in the early slot and -1 in the late one
-vwin_a win_a 0 pulse(-1 1 {td - edge/2} {edge} {edge} {period/2 - edge} {2*period})
-vgate_a gate_a 0 pulse(0 1 {td - edge/2} {edge} {edge} {period - edge} {2*period})
-vwin_b win_b 0 pulse(-1 1 {td + period - edge/2} {edge} {edge} {period/2 - edge} {2*period})
-vgate_b gate_b 0 pulse(0 1 {td + period - edge/2} {edge} {edge} {period - edge} {2*period})
-
 * Gm stand-in: DC current at code 111 and the searched slot difference
-* The current ramps up only after the decoder has opened a steering gate,
-* because with none open it would pull OUT far below ground.
+* The difference follows the steering gates themselves, so that it lands in
+* the window of its own capacitor at every corner.
 bcode_a code_a 0 v = (-128*v(a7) + 64*v(a6) + 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0))/{vdd}
 bcode_b code_b 0 v = (-128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0))/{vdd}
 vramp ramp 0 pwl(0 0 1n 0 2n 1)
-bgm out 0 i = v(ramp)*({gm_dc} + {step_current}*(v(code_a)*v(win_a)*v(gate_a) + v(code_b)*v(win_b)*v(gate_b)))
+bgm out 0 i = v(ramp)*({gm_dc} + {step_current}*(v(code_a)*(v(int0) - v(int1)) + v(code_b)*(v(int2) - v(int3)))/{vdd})
 rgm out gmref 50k
 vgmref gmref 0 {vdd/2}
 xcgm out 0 cparasitic c=8f

@@ -4,6 +4,7 @@
 
 module offset_search (
     input  logic       clk,
+    input  logic       sample,
     input  logic       rst_n,
     input  logic       dout,
     input  logic       ph0,
@@ -47,10 +48,11 @@ module offset_search (
   assign code_b   = middle_b[7:0];
 
   // Search each pair's trip point once the code is held, then at code zero.
-  // DOUT at a rising CLK holds pair A's decision when PH0 is high, pair B's
-  // when it is low. A decision of 1 means the late capacitor ended lower, so
-  // the early stimulus must grow.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The bench's sample pulse trails each rising CLK, late enough for DOUT to
+  // hold the decision at every corner. DOUT then holds pair A's decision when
+  // PH0 is high and pair B's when it is low. A decision of 1 means the late capacitor
+  // ended lower, so the early stimulus must grow.
+  always_ff @(posedge sample or negedge rst_n) begin
     if (!rst_n) begin
       stage  <= 2'd0;
       count  <= 0;

@@ -6,7 +6,7 @@
 .include drive.spice
 .include ../build/stimuli/power.spice
 
-.param period=800p td=80p edge=30p release=1n reset_at_start=0
+.param period=800p td=50p edge=30p release=1n reset_at_start=0
 
 * chain at code 111, calibrator as kit cells
 xdut vdd vss inp inn ibias clk ph0 ph90 ph180 ph270 vdd vdd vdd rst_n done dout doutb hamper

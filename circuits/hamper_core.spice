@@ -31,10 +31,10 @@ XMSN3 OUT INT3 C4 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u 
 XMSP3 OUT INTB3 C4 VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, conducts only near VDD
 
 * Reset switches
-XMR0 C1 RSTB0 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ clears the last value within a slot
-XMR1 C2 RSTB1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ clears the last value within a slot
-XMR2 C3 RSTB2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ clears the last value within a slot
-XMR3 C4 RSTB3 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ clears the last value within a slot
+XMR0 C1 RSTB0 VDD VDD sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u $ settles 200 fF from 0.6 V to within 1 mV of VDD in the reset at ss
+XMR1 C2 RSTB1 VDD VDD sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u $ settles 200 fF from 0.6 V to within 1 mV of VDD in the reset at ss
+XMR2 C3 RSTB2 VDD VDD sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u $ settles 200 fF from 0.6 V to within 1 mV of VDD in the reset at ss
+XMR3 C4 RSTB3 VDD VDD sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u $ settles 200 fF from 0.6 V to within 1 mV of VDD in the reset at ss
 
 * Multiplexers
 XMMAEN INE SELA C1 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ multiplexer, carries the lower range

@@ -109,3 +109,73 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Once the core is drawn, its extracted netlist replaces the schematic in every bench of the configuration, so ``errors_20mv`` comes from the extracted core. Until then the row stays pending.
      - ``chain`` on the extracted core
      - no (core not drawn)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as built (netlists, benches, design notes and the ``chain`` waveforms at tt_1p20V_27C and ss_1p08V_m20C), the decoder's bench was run at both corners, and the squarer and Gm were run through ``.noise``. V1 to V3 were measured, V4 to V9 were worked by hand from the kit's Liberty and models. The last column gives the state of this repository and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - V1
+     - At ss_1p08V_m20C the early integrators' reset lasted 135 ps because it started only once the pair's PMOS mux select had risen, so C1 and C3 began about 150 mV below C2 and C4 and the calibrator ran to code -31.
+     - serious
+     - Each reset is decoded on its own, runs from the release of its pair until 60 to 80 ps before its capacitor's slot, and settles to within 1 mV of VDD at the slow corner with wcs capacitors.
+     - ``decoder`` prints each reset's width and settling error, ``chain`` prints each integrator's lowest start voltage, at every corner
+     - STATUS_V1
+   * - V2
+     - At typical the 20 mV pattern left about ±1.2 mV of difference at the decision, because the Gm's current gain was x12, the comparator inputs carried 38 fF and the burst tail spilled into the next slot.
+     - serious
+     - The decision difference at 20 mV is budgeted and printed. ``gm_ac`` measures the lag at which an isolated burst leaves the largest difference, and the windows sit 300 ps behind the bursts, where every corner keeps at least 94% of it.
+     - ``chain`` prints the smallest correct-signed difference at 20 mV, ``gm_ac`` prints the difference of an isolated burst
+     - STATUS_V2
+   * - V3
+     - ``.noise`` of the squarer and Gm, weighted by the difference of two 400 ps windows, gave 11 to 17 mV rms against at most 6 mV of signal at 20 mV, a decision signal-to-noise ratio below 0.5.
+     - serious
+     - The ratio is a design figure with the project's own row (at least 1.0 at every corner). The followers run at three times their current with a filtered gate line, and the replica's output is filtered.
+     - ``gm_ac`` prints ``decision_snr`` at every corner, row ``decision_snr``
+     - STATUS_V3
+   * - V4
+     - CLK's complement from an inverter makes the early-to-late gap 31 to 61 ps and adds 18 to 31 mV of common offset.
+     - serious
+     - CLK and its complement come from a matched splitter.
+     - ``decoder`` prints the splitter skew and the steering gap at every corner
+     - STATUS_V4
+   * - V5
+     - With the boundaries on CLK, the strobe rose before the late capacitor's gate had closed.
+     - serious
+     - The strobe starts from a delayed copy of CLK after the last gate has closed.
+     - ``decoder`` prints the strobe delay and the event order at every corner
+     - STATUS_V5
+   * - V6
+     - At the smallest LSB the trim's full scale did not cover the systematic offset, four sigma of mismatch and the timing terms.
+     - serious
+     - LSB between 0.9 and 1.5 mV and systematic offset within ±5 mV at every corner, and the timing terms shrunk at their source.
+     - ``offset`` with 16 samples at every corner prints the held code, ``trim_sweep`` prints the LSB and the systematic offset
+     - STATUS_V6
+   * - V7
+     - The ``power`` bench simulated the whole calibration in kit cells, 44 minutes of CPU.
+     - serious
+     - The kit-cell calibrator starts with its code held and its clocks stopped, and a separate short run gives the power while calibrating.
+     - ``power``, the CPU table in the README
+     - STATUS_V7
+   * - V8
+     - In the hold slot C1 rose by 64 mV while C2 integrated, by charge sharing with comparator inputs left high by the precharge and the equaliser.
+     - moderate
+     - The pair stays joined to the comparator while it resets, so the comparator inputs return to VDD with it before the next pair is joined.
+     - ``offset`` prints each pair's trip point, ``chain`` at 20 mV
+     - STATUS_V8
+   * - V9
+     - With the phases 50 ps early, C2's reset was still on when the mux joined it.
+     - moderate
+     - Every reset ends 60 to 80 ps before its slot, on the split clock.
+     - ``decoder`` and ``offset`` with the phases moved by ±50 ps against CLK, recorded outside CI
+     - STATUS_V9

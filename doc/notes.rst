@@ -84,8 +84,35 @@ Trim not monotonic
 Input equalizer added offset
    Two PMOS that short the comparator inputs once it has decided cut the carry-over from one pair to the next from about 16% to about 10%. Gated only by the comparator outputs, they stayed on while the mux switched and added 10 mV of offset. Series PMOS on a local inverse of the strobe, in a symmetric arrangement, fixed that.
 
+Comparator and trim: three attempts at the LSB window (open)
+   The first cut's MOS varactors on the drain nodes gave an LSB of 0.49 to 2.08 mV over the corners. A second design moved the trim onto the integrators as gate-overlap units that inject a fixed charge while a capacitor resets, which kept the overlap charge within -2 to +1.5% over the corners. It was dropped because the specification puts the trim on the comparator's internal nodes. A third design put PMOS capacitors held in strong inversion on DE and DL, with the trim as the difference of two gate areas (0.17 µm of width per LSB), because the comparator moves 11 to 20 mV per fF on DE and a minimum cap_cmim is far larger than one LSB. Its LSB spans 0.60 to 1.64 mV (``trim_sweep``), and even an ideal linear capacitor on DE would spread 1.79 to 1, because the sensitivity follows the input pair's I/gm. The same design took a lighter latch (0.3 µm always-on loads, 2 µm PMOS) that did not resolve 0.5 mV within 390 ps at either slow corner, and its pair-to-pair difference reached 1.9 to 6.2 mV. With the first cut's latch and pair put back, the LSB fell to 0.40 to 0.80 mV and the pair difference grew to 8 to 13 mV, so that mix was dropped too. The chain keeps the first cut's comparator and trim until the comparator is changed so that I/gm over the drain-node capacitance holds across the corners. This is open.
+
+Floating supply in a comparator test deck
+   A test deck without a source on its VDD node gave a trim sensitivity of about 70 mV/fF. With VDD driven, the sensitivity is 11 to 20 mV/fF over the corners.
+
+Trim searches that missed their trip point
+   With an LSB far from the first guess, the searches at code 16 decided the same way at every step, and the bench printed the edge of its window. ``trim_sweep`` now counts such searches as ``unbounded_searches``, which must read 0.
+
 Decoder lagged the slots
    The first decoder was an interlocked ring with two- and three-stage drivers. It kept break-before-make at every corner but lagged the bench phases by 312 ps at typical and 480 ps at ss, took 1.15 mW and 187 devices, and its strobe rose 382 to 556 ps into the slot. The integration windows then missed the slots, and a TSPC on the falling CLK missed decisions. The decoder was rewritten with one NAND2 per slot and skewed drivers, and the TSPC now registers on the falling strobe.
+
+Pass-gate splitter could not match both edges
+   With the pass gate at the CLK input, the crossing skew of CLK and its complement was 12 to 25 ps and depended on the external CLK driver. With the pass gate after the first inverter the crossing could be zeroed at typical, but the slot-opening edges then differed by 13 to 39 ps over the corners, because the pass-gate side has slower edges. A latch whose two nodes are pushed by inverters weaker than the latch itself now splits the clock, and the skew of the slot-opening edges is at most 1.7 ps at every corner (``decoder``).
+
+Heavily loaded decoder paths
+   The boundary and split clocks first ran at fanouts of 6 to 9, with the reset and mux gates hung on the splitter outputs. Stages took 50 to 80 ps, the boundaries landed 390 to 480 ps after CLK at ss and the strobe vanished there. The latch nodes are now buffered for the heavy loads, the boundary chains start from the latch nodes, and the phases pass two inverters.
+
+Early reset too short at ss
+   An intermediate decoder started the reset after the strobe through a three-high stack, so RSTB fell over about 150 ps, the reset lasted 170 ps and C1 started 190 mV low. The reset now starts from the strobe gate's output with a ratioed, wider pull-down, and the reset switch is 28 µm. C1 and C3 get at least 338 ps of reset and settle to VDD at every corner.
+
+Release steps differed between early and late capacitors
+   C1 and C3 were released through one fast PMOS and C2 and C4 through a series pair, so the step that the reset switch couples in as it opens differed by up to 20 mV. Sizing the single PMOS to 5.5 µm to match the series pair brought the difference to 4.1 mV or less, with the phases moved by ±50 ps as well.
+
+Delay cell spread like plain gates (open)
+   The strobe delay and the reset lead must stay between 60 and 80 ps at every corner, but gate delays move by about x1.6 at ss and x0.65 at ff. An inverter, rppd and cap_cmim cell meant for 70 ps gave 240 ps at typical, because its small sensing inverter crawled on the slow ramp, and a detector at an NMOS threshold spread like the gates too (117, 167 and 86 ps at tt, ss and ff). The decoder uses gate taps centred at typical, so the strobe comes 42 to 84 ps after the late gate closes and each reset ends 39 to 120 ps before its slot. The order of events holds at every corner. A delay tied to the clock period would hold the window, and this is open.
+
+Decoder latency and power (open)
+   The latch splitter and the buffered chains open the windows 199 to 466 ps after CLK over the corners, and the decoder takes 1.34 to 2.16 mW against a plan of 0.3 mW (``decoder``). At typical the splitter takes 543 µW and the boundary chains 282 µW, and the output loads alone come to about 0.35 mW. This is open.
 
 Calibrator paths too deep at the slow corner
    Hold multiplexers in front of the flip-flops missed the 0.25 ns left for logic at the slow corner. Every hold and enable now sits in a kit clock gate fed directly from the clock, each driving at most five flip-flops, and every gate enable comes from a register or a single inverting cell. Yosys merged registers that were duplicated on purpose, so the copies are made functionally distinct or instantiated as cells.

@@ -10,7 +10,7 @@ import numpy as np
 from . import decisions, stimuli
 from .waveforms import WaveformError, crossings, read_table, value_at
 
-COLUMNS = ["clk", "ph0", "sela", "rst_n", "done", "dout", "strobe", "sap", "san", "int1", "int2", "int3", "int4",
+COLUMNS = ["clk", "ph0", "sela", "gate1", "gate2", "gate3", "gate4", "rst_n", "done", "dout", "strobe", "sap", "san", "int1", "int2", "int3", "int4",
            "trim4", "trim3", "trim2", "trim1", "trim0", "trims"]
 INTEGRATORS = ("int1", "int2", "int3", "int4")
 LEAD_IN = 2
@@ -93,21 +93,15 @@ def decision_differences(table, vdd, starts, period):
 
 
 def start_voltages(table, vdd, begin, end):
-    """Lowest voltage of each integrator at the clock edges that open its slot.
-
-    C1 and C2 integrate in the two slots while PH0 is high, C3 and C4 in the
-    two while it is low. The early capacitor opens on the rising CLK edge and
-    the late one on the falling edge.
-    """
+    """Lowest voltage of each integrator where its steering gate opens."""
     time = table["time"]
     result = {}
-    for name, rising, phase_high in (("int1", True, True), ("int2", False, True), ("int3", True, False), ("int4", False, False)):
-        edges = crossings(time, table["clk"], vdd / 2, rising=rising)
-        edges = edges[(edges >= begin) & (edges <= end)]
-        edges = edges[(value_at(time, table["ph0"], edges) > vdd / 2) == phase_high]
-        if not len(edges):
-            raise WaveformError(f"no clock edge opens {name}")
-        result[name] = float(value_at(time, table[name], edges).min())
+    for number, name in enumerate(INTEGRATORS, start=1):
+        openings = crossings(time, table[f"gate{number}"], vdd / 2, rising=True)
+        openings = openings[(openings >= begin) & (openings <= end)]
+        if not len(openings):
+            raise WaveformError(f"the steering gate of {name} never opens")
+        result[name] = float(value_at(time, table[name], openings).min())
     return result
 
 

@@ -41,16 +41,20 @@ def symbol_decisions(time, dout, vdd, starts, latency):
 def strobe_spread(time, strobe, plus, minus, vdd, starts, period):
     """|plus - minus| of the comparator where its strobe falls, for the decision of each symbol.
 
-    A symbol is decided in the slot that follows it, so its strobe falls
-    between one and two periods after its start.
+    A symbol is decided in the slot that follows it, so its strobe rises
+    between one and two periods after its start and falls after that.
     """
+    rises = crossings(time, strobe, vdd / 2, rising=True)
     falls = crossings(time, strobe, vdd / 2, rising=False)
     spreads = []
     for start in starts:
-        inside = falls[(falls > start + period) & (falls <= start + 2 * period)]
+        inside = rises[(rises > start + period) & (rises <= start + 2 * period)]
         if len(inside) != 1:
-            raise WaveformError(f"{len(inside)} strobe ends for the symbol at {start:.4g} s, not one")
-        spreads.append(abs(float(value_at(time, plus, inside[0])[0] - value_at(time, minus, inside[0])[0])))
+            raise WaveformError(f"{len(inside)} strobes for the symbol at {start:.4g} s, not one")
+        after = falls[falls > inside[0]]
+        if not len(after):
+            raise WaveformError(f"the strobe for the symbol at {start:.4g} s never falls")
+        spreads.append(abs(float(value_at(time, plus, after[0])[0] - value_at(time, minus, after[0])[0])))
     return spreads
 
 

@@ -37,6 +37,9 @@ def chain_table(decided=None, spreads=None, reset_s=3.2e-9, done_s=50e-9, code=-
     table = {"time": time, "clk": square(time, rises, rises + PERIOD / 2)}
     table["ph0"] = VDD * (np.mod(time, 2 * PERIOD) < PERIOD)
     table["sela"] = VDD * (np.abs(np.mod(time, 2 * PERIOD) - PERIOD) < PERIOD / 2)
+    for number in range(1, 5):
+        opening = 300e-12 + (number - 1) * PERIOD / 2
+        table[f"gate{number}"] = VDD * (np.mod(time - opening, 2 * PERIOD) < PERIOD / 2 - 20e-12)
     table["rst_n"] = square(time, [reset_s], [])
     table["done"] = square(time, [done_s], [])
 

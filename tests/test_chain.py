@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from hamper import chain, decisions, stimuli
-from hamper.waveforms import WaveformError, read_table
+from hamper.waveforms import WaveformError, crossings, read_table
 
 import synthetic
 
@@ -111,13 +111,19 @@ def test_differences_at_50mv_are_not_taken_for_20mv():
 
 
 def test_start_voltage_of_each_integrator():
-    print("checking the start voltage at the edge that opens each integrator")
+    print("checking the start voltage where each steering gate opens")
     table = synthetic.chain_table()
     time = table["time"]
-    falls = synthetic.START + 0.48e-9 + synthetic.PERIOD * np.arange(40)
-    falls = [moment for moment in falls if table["ph0"][np.searchsorted(time, moment)] > 0.6]
-    opening = np.searchsorted(time, falls[3])
+    openings = crossings(time, table["gate2"], synthetic.VDD / 2, rising=True)
+    opening = np.searchsorted(time, openings[openings > synthetic.START][3])
     table["int2"][opening - 2: opening + 2] = 0.93
     result = run(table)
     assert result["start_int2_v"] == pytest.approx(0.93, abs=1e-3)
     assert result["start_int1_v"] == pytest.approx(1.0) and result["start_int4_v"] == pytest.approx(1.0)
+
+
+def test_gate_that_never_opens_fails():
+    table = synthetic.chain_table()
+    table["gate3"][:] = 0.0
+    with pytest.raises(WaveformError):
+        run(table)
