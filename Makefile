@@ -9,7 +9,7 @@ CORE_JOBS ?= 5
 CORNER ?= tt_1p20V_27C
 STIMULI := build/stimuli/chain.spice build/stimuli/fast.spice build/stimuli/power.spice
 
-.PHONY: all build stimuli test signoff check chain sim offset clean
+.PHONY: all build stimuli test signoff check chain sim offset crossings clean
 
 all: build
 
@@ -61,6 +61,44 @@ sim: build
 # Run the offset bench at one corner
 offset: build
 	signoff sim $(CORE_CONFIG) offset --corner $(CORNER) --samples 0
+
+# Crossing corners, run by hand outside CI
+# Each case is one simulation, so make -j 2 crossings runs two at a time.
+CROSSINGS := runs/crossings.toml
+CROSSINGS_JOBS ?= 1
+CROSSING_CORNERS := ff_1p08V_85C ff_1p08V_85C_typ ss_1p08V_m20C_bcs ff_1p32V_m20C_wcs
+CROSSING_BENCHES := gm_ac fvf_loop decoder offset
+
+# Run one bench at one corner, with the offset bench at the core's own tolerance
+# The slow cold corner with the nominal td is the reference for the phase offsets.
+define crossing_run
+.PHONY: crossing-$(1)-$(2)$(4)
+crossing-$(1)-$(2)$(4): $(RTL_BUILD)/offset_search.vvp
+	@mkdir -p build/crossings
+	@echo "crossings: $(1) at $(2)$(4) started"
+	@signoff sim $(CROSSINGS) $(1) --corner $(2) --samples 0 -j $(CROSSINGS_JOBS) \
+	  -D reltol=$(if $(filter offset,$(1)),1e-3,1e-4) $(3) --out build/signoff/crossings/$(1)_$(2)$(4) \
+	  > build/crossings/$(1)_$(2)$(4).log 2>&1; \
+	  echo "crossings: $(1) at $(2)$(4) exit $$$$?" | tee -a build/crossings/$(1)_$(2)$(4).log
+endef
+
+$(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_run,$(bench),$(corner)))))
+$(eval $(call crossing_run,offset,ss_1p08V_m20C,,))
+$(eval $(call crossing_run,offset,ss_1p08V_m20C,--at td=0p,_td0p))
+$(eval $(call crossing_run,offset,ss_1p08V_m20C,--at td=100p,_td100p))
+
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench)-$(corner))) \
+	crossing-offset-ss_1p08V_m20C crossing-offset-ss_1p08V_m20C_td0p crossing-offset-ss_1p08V_m20C_td100p
+
+CROSSING_FIGURES := bandwidth_ghz|decision_snr|phase_margin_deg|follower_margin_deg|servo_margin_deg|event_order_ok|int_gap_max_ps|splitter_skew_ps|residual_mv|untrimmed_mv|held_code
+
+# Print the judged figures of every run
+crossings: $(CROSSING_RUNS)
+	@for run in $(patsubst crossing-%,%,$(CROSSING_RUNS)); do \
+	  echo "== $$run"; \
+	  grep -hE "^($(CROSSING_FIGURES)) = " build/signoff/crossings/$$(echo $$run | sed 's/-/_/')/spec/*/*/*.log; \
+	  tail -n 1 build/crossings/$$(echo $$run | sed 's/-/_/').log; \
+	done
 
 clean:
 	rm -rf build

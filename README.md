@@ -2,7 +2,9 @@
 
 Hamper is the energy-detection baseband of a non-coherent binary PPM receiver for chip-to-chip links inside a server chassis, designed at transistor level on IHP SG13G2 with the 1.2 V `sg13_lv` devices, `cap_cmim` and `rppd`. It sits behind a wideband LNA and decides, for every 800 ps symbol, which of its two 400 ps slots held a 10 GHz burst. It runs at 1.25 Gb/s and calibrates its own decision offset at start-up.
 
-The differential burst from the LNA is AC-coupled into a flipped-voltage-follower self-mixing squarer with a diode-connected load. A replica squarer at zero input gives the same DC, and the Gm subtracts it with a gain of 5 before a cascode output mirror with a 3-bit gain code. A slow servo trims the replica path so that the output mirror runs at its set current whatever the mismatch of the squarers. The Gm current is steered in turn into four 200 fF integrators, each made of four 50 fF MIM units. Each integrator resets to VDD, integrates for one slot and holds for two, so the pair C1/C2 holds while C3/C4 integrate and the other way round. Two 2:1 muxes pass the held pair to a StrongARM comparator, an SR latch keeps its decision through precharge, and a TSPC flip-flop registers it on DOUT.
+The differential burst from the LNA is AC-coupled into a flipped-voltage-follower self-mixing squarer with a diode-connected load. A replica squarer at zero input gives the same DC, and the Gm subtracts it with a gain of 6 before a cascode output mirror with a 3-bit gain code. A slow servo trims the replica path so that the output mirror runs at its set current whatever the mismatch of the squarers, and PMOS copies of the servo's set reference return half of the output DC at the Gm output. The Gm current is steered in turn into four 200 fF integrators, each made of four 50 fF MIM units. Each integrator integrates for one slot, holds while its pair is compared, and resets to VDD until just before its next slot. Two 2:1 muxes pass the held pair to a StrongARM comparator, an SR latch keeps its decision through precharge, and a TSPC flip-flop registers it on DOUT on the falling strobe.
+
+Every slot boundary is an edge of CLK. A latch splits CLK into two complementary edges that differ by less than 2 ps at every corner, and each steering gate opens on the clock level of its slot within a phase-decoded enable that spans the slot with margin, so the phases may move by ±50 ps against CLK without moving a boundary. The pair under comparison stays joined to the comparator inputs while it resets, so those inputs return to VDD before the next pair is joined. The Gm and the decoder together delay the charge of a burst by about 250 to 400 ps, so the windows trail the bursts by that much (see Timing).
 
 The comparator's offset is trimmed by 5 binary-weighted MOS varactors on one of its internal drain nodes, chosen by a sign bit, with a half-LSB unit on the other side during the search. After reset a successive-approximation calibrator resolves the sign and then the five magnitude bits, each from a majority of seven decisions at zero input, and holds the code. A kit clock gate then stops its clock.
 
@@ -18,11 +20,15 @@ You need the tools listed below on your PATH, with the PDK under `$PDK_ROOT`. On
 
     make chain
 
+run the offset bench, with the calibrator in the loop, at one corner with:
+
+    make offset CORNER=ss_1p08V_m20C
+
 and build everything and run the tests and the whole sign-off with:
 
     make check
 
-`.ci/run` installs the Python packages, runs `make check` and prints the open items.
+`make check` runs `signoff run` on both configurations, `signoff/hamper.toml` (the chain and its blocks) and `signoff/core.toml` (the core's offset rows), side by side. `.ci/run` installs the Python packages, runs `make check` and prints the open items.
 
 ## Tools
 
@@ -40,14 +46,24 @@ and build everything and run the tests and the whole sign-off with:
 | VDD, VSS | supply | 1.08 to 1.32 V | supply and ground |
 | INP, INN | input | AC-coupled | differential burst from the LNA |
 | IBIAS | input | VDD | 20 µA bias current sunk by the IP, every bias is mirrored from it |
-| CLK | input | VDD | 1.25 GHz symbol clock, rising 80 ps into slots 0 and 2 |
+| CLK | input | VDD | 1.25 GHz symbol clock, rising 50 ps after the phase edges that start slots 0 and 2 |
 | PH0, PH90, PH180, PH270 | input | VDD | 625 MHz quadrature phases, slot k is the AND of two adjacent phases |
 | GAIN[2:0] | input | VDD | Gm gain code, 111 for every figure here |
 | RST_N | input | VDD | asynchronous reset of the calibrator, active low |
 | DOUT, DOUTB | output | VDD | registered decision, 1 when the late slot held the burst |
 | DONE | output | VDD | high once the trim code is held |
 
-The decision for a symbol is on DOUT at the rising CLK edge two symbol periods after the symbol starts (1.68 ns at 1.25 Gb/s).
+## Timing
+
+Times are given from the phase edge that starts a symbol's first slot, at 1.25 Gb/s, from the `decoder` and `chain` benches on the schematics.
+
+| Event | tt_1p20V_27C | ss_1p08V_85C | ff_1p32V_m20C |
+|---|---|---|---|
+| early window opens | 346 ps | 515 ps | 250 ps |
+| late window closes | 1.13 ns | 1.30 ns | 1.04 ns |
+| strobe rises | 1.19 ns | 1.38 ns | 1.09 ns |
+
+The benches start each burst 100 ps after its phase edge, which puts the windows 150 to 420 ps behind the bursts over the corners. The phases may sit anywhere from 0 to 100 ps ahead of CLK. The benches read DOUT TIMING_DOUT after the symbol starts; DOUT holds each decision for one symbol period.
 
 ## Results
 
@@ -75,26 +91,15 @@ Run: `signoff run signoff/hamper.toml` in `.ci/run` on a clone of commit 05255ed
 | model bit error rate at 15 mV peak | at most 0.001 |  | BER |  |  |  | not measured (stretch) |
 <!-- end of results -->
 
-The same run's benches also print figures that no row judges. At tt_1p20V_27C the calibrator holds code -9 after 62 cycles, the lowest integrator voltage during the pattern is 0.96 V, and the supply power while calibrating is 4.73 mW. The squarer's slot-mean signal current at 20 mV is 0.23 to 0.27 µA over the four corners, and the Gm's DC output current 96 to 113 µA. With 16 fixed-seed mismatch samples at typical the Gm bandwidth stays between 1.20 and 1.40 GHz (`signoff sim` of `gm_ac`, the project's own row `gm_bandwidth_mismatch`).
+Every row's own figures come from the CI run named above the table. Figures quoted elsewhere in this file name their `signoff sim` run.
 
 ## Open items
 
-Every figure not met yet, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. In short: the chain decides the PRBS6 pattern at 50 mV with its calibrated code at the typical corner, but not yet at the slow corners, and not at 20 mV. The Gm's current gain is about x12 against the planned x40. The offset bench does not yet run the calibrator. The real-number model, the calibrator's place-and-route, the drawn core and the minimum-amplitude search are not built.
+Every figure not met yet, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints. In short: the chain decides the PRBS6 pattern at 50 mV with its calibrated code at typical and at ff_1p32V_m20C, but not yet at the slow corners, and not at 20 mV. The Gm's current gain is x15 against about x50, and its decision signal-to-noise ratio is 0.32 to 0.46. The trim's LSB spreads beyond its window over the corners. The real-number model, the calibrator's place-and-route, the drawn core and the minimum-amplitude search are not built.
 
 ## CPU time
 
-One run at one corner on one thread, measured with `signoff sim` on the schematics:
-
-| Bench | CPU | Plan's target |
-|---|---|---|
-| `chain` (167 ns, calibrator in d_cosim) | 19 min 16 s at tt_1p20V_27C alone, about 22 min a corner in the CI run | 10 min |
-| `fast` (85 ns) | about 21 min in the CI run | none |
-| `power` (75 ns, calibrator as kit cells) | about 44 min in the CI run | 15 min |
-| `offset` (about 25 short transients) | 67 to 89 s a sample | 60 s |
-| `gm_ac`, `fvf_loop` (AC and a short transient) | 12 to 17 s | 20 s |
-| `logic` (Icarus) | about 1 s | none |
-
-The whole CI run took 3841 s of wall time on 8 cores (fresh clone, `HOME` empty), most of it the `power` bench. The chain misses its CPU target by about a factor of two, and `power` by a factor of three. Most of its time goes into the 98-device decoder and the 100-device Gm, evaluated with the PSP model at every 2 to 5 ps step that the 10 GHz bursts need.
+CPUTABLE
 
 ## Where things are
 
@@ -103,7 +108,7 @@ The whole CI run took 3841 s of wall time on 8 cores (fresh clone, `HOME` empty)
 | Schematics, one subcircuit a file | `circuits/` (`hamper.spice` joins them) |
 | Benches (ngspice decks) | `benches/` |
 | Calibrator RTL and its bench | `rtl/` |
-| Synthesis and timing scripts | `flow/` |
+| Synthesis, timing and held-state scripts | `flow/` |
 | Stimuli and measurement code | `hamper/`, with tests in `tests/` |
-| Sign-off configuration, locked limits and open items | `signoff/` |
+| Sign-off configurations, locked limits and open items | `signoff/` |
 | Design review, design notes | `doc/` |
