@@ -100,9 +100,9 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - S2
      - A late PH270 edge of 5 ps lengthens C1's window and shortens C2's, moving the C1/C2 difference by 6.6 mV while C3/C4 stays. One shared code can't trim both.
      - serious
-     - Not fixed yet. Slot edges retimed from the same CLK edges would make the skew common to both pairs.
-     - ``offset`` with the decoder and phase inverters under mismatch, and a stated allowed skew
-     - no
+     - Every slot boundary is now an edge of CLK, split by a latch, so the phases' skew moves no boundary (V4, V9).
+     - ``offset`` with the decoder and phase inverters under mismatch (16 samples at every corner), ``decoder`` with the phases moved by ±50 ps
+     - yes
    * - S3
      - The 20 mV row ran on the schematic core, so wiring that adds charge at the Gm output or unbalances the comparator would not show.
      - serious
@@ -130,52 +130,52 @@ The first cut was read as built (netlists, benches, design notes and the ``chain
      - serious
      - Each reset is decoded on its own, runs from the release of its pair until 60 to 80 ps before its capacitor's slot, and settles to within 1 mV of VDD at the slow corner with wcs capacitors.
      - ``decoder`` prints each reset's width and settling error, ``chain`` prints each integrator's lowest start voltage, at every corner
-     - STATUS_V1
+     - fixed: every reset settles to VDD at every corner in ``decoder``; the chain's start voltages are printed from the CI run
    * - V2
      - At typical the 20 mV pattern left about ±1.2 mV of difference at the decision, because the Gm's current gain was x12, the comparator inputs carried 38 fF and the burst tail spilled into the next slot.
      - serious
      - The decision difference at 20 mV is budgeted and printed. ``gm_ac`` measures the lag at which an isolated burst leaves the largest difference, and the windows sit 300 ps behind the bursts, where every corner keeps at least 94% of it.
      - ``chain`` prints the smallest correct-signed difference at 20 mV, ``gm_ac`` prints the difference of an isolated burst
-     - STATUS_V2
+     - partly: the windows trail the bursts, but the Gm's gain is x15 against about x50 and the chain still makes errors at 20 mV (pending)
    * - V3
      - ``.noise`` of the squarer and Gm, weighted by the difference of two 400 ps windows, gave 11 to 17 mV rms against at most 6 mV of signal at 20 mV, a decision signal-to-noise ratio below 0.5.
      - serious
      - The ratio is a design figure with the project's own row (at least 1.0 at every corner). The followers run at three times their current with a filtered gate line, and the replica's output is filtered.
      - ``gm_ac`` prints ``decision_snr`` at every corner, row ``decision_snr``
-     - STATUS_V3
+     - open: 0.32 to 0.46 against 1.0 (pending ``decision_snr``)
    * - V4
      - CLK's complement from an inverter makes the early-to-late gap 31 to 61 ps and adds 18 to 31 mV of common offset.
      - serious
      - CLK and its complement come from a matched splitter.
      - ``decoder`` prints the splitter skew and the steering gap at every corner
-     - STATUS_V4
+     - fixed: 0.5 to 1.7 ps at the four corners, 6.3 ps at ff, 1.08 V, 85 °C (``runs/crossings.md``)
    * - V5
      - With the boundaries on CLK, the strobe rose before the late capacitor's gate had closed.
      - serious
      - The strobe starts from a delayed copy of CLK after the last gate has closed.
      - ``decoder`` prints the strobe delay and the event order at every corner
-     - STATUS_V5
+     - partly: the order holds at every corner, but the strobe comes 42 to 84 ps after the gate closes and is too short for the comparator at 1.08 V (pending)
    * - V6
      - At the smallest LSB the trim's full scale did not cover the systematic offset, four sigma of mismatch and the timing terms.
      - serious
      - LSB between 0.9 and 1.5 mV and systematic offset within ±5 mV at every corner, and the timing terms shrunk at their source.
      - ``offset`` with 16 samples at every corner prints the held code, ``trim_sweep`` prints the LSB and the systematic offset
-     - STATUS_V6
+     - open: the first cut's trim is kept, its LSB spreads beyond the window (pending ``comparator_trim``)
    * - V7
      - The ``power`` bench simulated the whole calibration in kit cells, 44 minutes of CPU.
      - serious
      - The kit-cell calibrator starts with its code held and its clocks stopped, and a separate short run gives the power while calibrating.
      - ``power``, the CPU table in the README
-     - STATUS_V7
+     - fixed: ``power`` starts the calibrator held; its CPU time is in the README
    * - V8
      - In the hold slot C1 rose by 64 mV while C2 integrated, by charge sharing with comparator inputs left high by the precharge and the equaliser.
      - moderate
      - The pair stays joined to the comparator while it resets, so the comparator inputs return to VDD with it before the next pair is joined.
      - ``offset`` prints each pair's trip point, ``chain`` at 20 mV
-     - STATUS_V8
+     - partly: the inputs return to VDD with the outgoing pair; the comparator's input nodes are still about 38 fF (pending ``comparator_trim``)
    * - V9
      - With the phases 50 ps early, C2's reset was still on when the mux joined it.
      - moderate
      - Every reset ends 60 to 80 ps before its slot, on the split clock.
      - ``decoder`` and ``offset`` with the phases moved by ±50 ps against CLK, recorded outside CI
-     - STATUS_V9
+     - fixed in ``decoder`` (boundaries move at most 2 ps with ±50 ps of skew); ``offset`` at ss_1p08V_m20C with ±50 ps is recorded in ``runs/crossings.md`` and misses there for the comparator's speed

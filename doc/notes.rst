@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure met while the blocks were designed on their own benches, with its cause and the fix taken. Figures in the block sections come from `signoff sim` runs of the block benches (``gm_ac``, ``fvf_loop``, ``core_tran``, ``offset``, ``decoder_tran``, ``tspc_tran``) on the schematics during design, at the corner named. The chain section names the CI run that it quotes.
+Each note below is a failure met while the blocks were designed on their own benches, with its cause and the fix taken. Figures in the block sections come from `signoff sim` runs of the block benches (``gm_ac``, ``fvf_loop``, ``decoder``, ``offset`` and the design benches of the comparator and the flip-flop) on the schematics during design, at the corner named. The chain section names the run that it quotes.
 
 Squarer and Gm
 --------------
@@ -114,6 +114,9 @@ Delay cell spread like plain gates (open)
 Decoder latency and power (open)
    The latch splitter and the buffered chains open the windows 199 to 466 ps after CLK over the corners, and the decoder takes 1.34 to 2.16 mW against a plan of 0.3 mW (``decoder``). At typical the splitter takes 543 µW and the boundary chains 282 µW, and the output loads alone come to about 0.35 mW. This is open.
 
+Strobe too short for the comparator at 1.08 V (open)
+   With the decoder above, the strobe rises on the boundary clock but falls on the buffered clock, about 140 ps ahead of the windows at ss, so it is high for only 264 ps there (``decoder``). The first cut's StrongARM needs about 270 to 330 ps at 1.08 V, and its decision latch changes state 400 to 510 ps after the strobe rises, after the flip-flop has registered on the falling strobe. In ``chain`` at ss_1p08V_85C and ss_1p08V_m20C every decision then reaches DOUT one symbol late (31 and 38 errors at 50 mV). A second decoder took the strobe's fall from the same boundary chain as the windows, which gave a strobe of 371 to 384 ps at every corner. At ss_1p08V_85C its decisions were then all correct at 50 and 20 mV, but still registered one strobe late, so DOUT's latency depended on the corner, and at ss_1p08V_m20C 8 errors at 50 mV remained whatever the read point. Its early reset shrank to 228 ps at ss and ended 12 to 18 mV short of VDD, because the gate-scaled strobe delay and reset lead leave only about 600 ps for the strobe and the reset together. That decoder was not taken. The decision latch and flip-flop must settle within the strobe at 1.08 V, and the strobe and the early reset must both fit in a symbol period there. This is open.
+
 Calibrator paths too deep at the slow corner
    Hold multiplexers in front of the flip-flops missed the 0.25 ns left for logic at the slow corner. Every hold and enable now sits in a kit clock gate fed directly from the clock, each driving at most five flip-flops, and every gate enable comes from a register or a single inverting cell. Yosys merged registers that were duplicated on purpose, so the copies are made functionally distinct or instantiated as cells.
 
@@ -124,10 +127,10 @@ Stimulus breakpoints slowed the chain
    A PWL carrier with 20 points a cycle put a breakpoint every 5 ps, and ngspice cut its step after each one. The bench now multiplies a sine by a PWL envelope that changes only at slot boundaries, where the carrier is zero, which halved the run time.
 
 Early integrators started low at the slow corners
-   In the CI run of commit 05255ed the calibrator drove the trim to code -31 at ss_1p08V_85C and ss_1p08V_m20C, and every decision then read 0. The first version of this note blamed the comparator, which was wrong. The review of the first cut read the ``chain`` waveforms at ss_1p08V_m20C, where the comparator resolved in about 150 ps. The reset of C1 and C3 started only once their pair's PMOS mux select had risen, 319 ps into the slot, and so lasted 135 ps (235 ps at typical). C1 and C3 then began integrating near 0.93 V while C2 and C4 began at VDD, and the 150 mV imbalance was beyond the trim's span of about 15 mV. Each reset is now decoded on its own and ends 60 to 80 ps before its capacitor's slot.
+   In the CI run of commit 05255ed the calibrator drove the trim to code -31 at ss_1p08V_85C and ss_1p08V_m20C, and every decision then read 0. The first version of this note blamed the comparator, which was wrong. The review of the first cut read the ``chain`` waveforms at ss_1p08V_m20C, where the comparator resolved in about 150 ps. The reset of C1 and C3 started only once their pair's PMOS mux select had risen, 319 ps into the slot, and so lasted 135 ps (235 ps at typical). C1 and C3 then began integrating near 0.93 V while C2 and C4 began at VDD, and the 150 mV imbalance was beyond the trim's span of about 15 mV. Each reset is now decoded on its own, starts once the strobe has fallen and ends 39 to 120 ps before its capacitor's slot, and it settles its capacitor to VDD at every corner (``decoder``).
 
 Chain fails at 2.5 Gb/s (open)
-   With 200 ps slots the decoder's lag of about 94 ps and the Gm's delay take half a slot. In the same run every decision at 2.5 Gb/s read 0, so 32 of 63 were wrong. This stretch row is open.
+   With 200 ps slots the decoder's lag of 200 to 466 ps behind CLK and the Gm's delay take more than a slot. In ``signoff sim`` of ``fast`` at tt_1p20V_27C on commit 7c8a57a the calibrator ran to code -31 and every decision at 2.5 Gb/s was wrong and unresolved (63 of 63). This stretch row is open.
 
-Errors at 20 mV follow runs of ones (open)
-   In the CI run of commit 05255ed at tt_1p20V_27C, all 15 wrong decisions at 20 mV are zeros read as ones, and most follow a run of ones (four right after the run of six). That points at the comparator's carry-over from one decision to the next (about 10% of the previous difference) on top of the residual offset after calibration, against a 20 mV difference that this Gm makes only about a quarter of the plan's. This is open, with the Gm gain.
+Errors at 20 mV are late bursts read as early (open)
+   In ``signoff sim`` of ``chain`` at tt_1p20V_27C with the decoder of commit 7c8a57a, all 15 wrong decisions at 20 mV are late bursts read as early, and the smallest correct-signed difference is -0.57 mV. At ff_1p32V_m20C a single error remains, the first 20 mV symbol after the 50 mV block. The difference that this Gm leaves at 20 mV (3.0 to 6.0 mV for an isolated burst, ``gm_ac``) is too small against the spill of the burst tails from one symbol into the next, which favours the early slot. This is open, with the Gm gain.

@@ -70,15 +70,20 @@ def chain_table(decided=None, spreads=None, reset_s=3.2e-9, done_s=50e-9, code=-
         table[early][near] = 1.0 - difference / 2
         table[late][near] = 1.0 + difference / 2
     table["int3"][len(time) // 2] = floor
-    magnitude = abs(code)
-    for bit in range(5):
-        table[f"trim{bit}"] = np.full_like(time, VDD * (magnitude >> bit & 1))
-    table["trims"] = np.full_like(time, VDD * (code > 0))
+    add_trim(table, code)
     return table
 
 
-def write_table(path, table):
-    names = ["time"] + chain.COLUMNS
+def add_trim(table, code):
+    """Trim word columns holding a signed code for the whole table."""
+    magnitude = abs(code)
+    for bit in range(5):
+        table[f"trim{bit}"] = np.full_like(table["time"], VDD * (magnitude >> bit & 1))
+    table["trims"] = np.full_like(table["time"], VDD * (code > 0))
+
+
+def write_table(path, table, columns=chain.COLUMNS):
+    names = ["time"] + columns
     rows = np.column_stack([table[name] for name in names])
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -131,16 +136,5 @@ def offset_table(trips, code=7, step=0.3e-3, period=PERIOD, settle=3, steps=8, z
         table["dout"][time >= rise + period / 2 + 40e-12] = bit * VDD
         if stage and settle <= count // 2 < settle + steps:
             bounds[pair] = [middle, high] if bit else [low, middle]
-    magnitude = abs(code)
-    for bit in range(5):
-        table[f"trim{bit}"] = np.full_like(time, VDD * (magnitude >> bit & 1))
-    table["trims"] = np.full_like(time, VDD * (code > 0))
+    add_trim(table, code)
     return table
-
-
-def write_offset_table(path, table):
-    names = ["time"] + offset.COLUMNS
-    rows = np.column_stack([table[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, rows, fmt="%.9e")

@@ -48,7 +48,7 @@ def test_search_that_never_brackets_fails():
 def test_garbled_and_truncated_tables_fail(tmp_path):
     path = tmp_path / "offset.dat"
     table = synthetic.offset_table({(1, "a"): 1e-3})
-    synthetic.write_offset_table(path, table)
+    synthetic.write_table(path, table, offset.COLUMNS)
     end = table["time"][-1]
     assert offset.figures(read_table(path, offset.COLUMNS, end), synthetic.VDD)["trip_a_mv"] == pytest.approx(1.0, abs=0.3)
     lines = path.read_text().split("\n")

@@ -63,7 +63,7 @@ Times are given from the phase edge that starts a symbol's first slot, at 1.25 G
 | late window closes | 1.13 ns | 1.30 ns | 1.04 ns |
 | strobe rises | 1.19 ns | 1.38 ns | 1.09 ns |
 
-The benches start each burst 100 ps after its phase edge, which puts the windows 150 to 420 ps behind the bursts over the corners. The phases may sit anywhere from 0 to 100 ps ahead of CLK. The benches read DOUT TIMING_DOUT after the symbol starts; DOUT holds each decision for one symbol period.
+The benches start each burst 100 ps after its phase edge, which puts the windows 150 to 420 ps behind the bursts over the corners. The phases may sit anywhere from 0 to 100 ps ahead of CLK. The benches read DOUT 2.0 ns after the symbol starts, and DOUT holds each decision for one symbol period. At 1.08 V the decision still reaches DOUT a symbol late (see Open items).
 
 ## Results
 
