@@ -4,7 +4,7 @@ Hamper is the energy-detection baseband of a non-coherent binary PPM receiver fo
 
 The differential burst from the LNA is AC-coupled into a flipped-voltage-follower self-mixing squarer with a diode-connected load. A replica squarer at zero input gives the same DC, and the Gm subtracts it with a gain of 6 before a cascode output mirror with a 3-bit gain code. A slow servo trims the replica path so that the output mirror runs at its set current whatever the mismatch of the squarers, and PMOS copies of the servo's set reference return half of the output DC at the Gm output. The Gm current is steered in turn into four 200 fF integrators, each made of four 50 fF MIM units. Each integrator integrates for one slot, holds while its pair is compared, and resets to VDD until just before its next slot. Two 2:1 muxes pass the held pair to a StrongARM comparator, an SR latch keeps its decision through precharge, and a TSPC flip-flop registers it on DOUT on the falling strobe.
 
-Every slot boundary is an edge of CLK. A latch splits CLK into two complementary edges that differ by less than 2 ps at every corner, and each steering gate opens on the clock level of its slot within a phase-decoded enable that spans the slot with margin, so the phases may move by ±50 ps against CLK without moving a boundary. The pair under comparison stays joined to the comparator inputs while it resets, so those inputs return to VDD before the next pair is joined. The Gm and the decoder together delay the charge of a burst by about 250 to 400 ps, so the windows trail the bursts by that much (see Timing).
+Every slot boundary is an edge of CLK. A latch splits CLK into two complementary edges that differ by less than 2 ps at the four corners of the sign-off, and each steering gate opens on the clock level of its slot within a phase-decoded enable that spans the slot with margin, so the phases may move by ±50 ps against CLK without moving a boundary. The pair under comparison stays joined to the comparator inputs while it resets, so those inputs return to VDD before the next pair is joined. The Gm delays the charge of a burst by 260 to 360 ps over the corners and the decoder opens each window 200 to 466 ps after its CLK edge, so the windows trail the bursts (see Timing).
 
 The comparator's offset is trimmed by 5 binary-weighted MOS varactors on one of its internal drain nodes, chosen by a sign bit, with a half-LSB unit on the other side during the search. After reset a successive-approximation calibrator resolves the sign and then the five magnitude bits, each from a majority of seven decisions at zero input, and holds the code. A kit clock gate then stops its clock.
 
@@ -55,7 +55,7 @@ and build everything and run the tests and the whole sign-off with:
 
 ## Timing
 
-Times are given from the phase edge that starts a symbol's first slot, at 1.25 Gb/s, from the `decoder` and `chain` benches on the schematics.
+Times are given from the phase edge that starts a symbol's first slot, at 1.25 Gb/s, from `signoff sim` of the `decoder` bench on the schematics at commit 7c8a57a.
 
 | Event | tt_1p20V_27C | ss_1p08V_85C | ff_1p32V_m20C |
 |---|---|---|---|
@@ -68,30 +68,43 @@ The benches start each burst 100 ps after its phase edge, which puts the windows
 ## Results
 
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
-Run: `signoff run signoff/hamper.toml` in `.ci/run` on a clone of commit 05255ed, verdict OPEN. Every figure below comes from that run, simulated from the schematics (no block is drawn and extracted yet) with the calibrator as RTL in d_cosim or as kit cells where the bench says so.
+Run: `signoff run signoff/hamper.toml` in `.ci/run` on a clone of commit bd50508, verdict OPEN. Every figure below comes from that run, simulated from the schematics (no block is drawn and extracted yet) with the calibrator as RTL in d_cosim or as kit cells where the bench says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | PRBS6 errors at 50 mV peak, calibrated code, transistors, typical | at most 0 | 0 | errors | tt_1p20V_27C | 0 | 0 | met on the schematic |
-| PRBS6 errors at 50 mV peak, each corner's calibrated code, transistors | at most 0 | 32 | errors | ss_1p08V_85C | 0 | 32 | missed on the schematic |
-| PRBS6 errors at 20 mV peak, transistors with the extracted core | at most 0 | 32 | errors | ss_1p08V_85C | 15 | 32 | missed on the schematic |
-| residual decision offset after trim, referred to the integrator output | at most 3 | 9.3113 | mV | ss_1p08V_m20C sample 6 | 0.24842 | 9.3113 | missed on the schematic |
-| decision offset before trim, reported only | no limit | 9.8415 | mV | tt_1p20V_27C sample 1 | 0.14813 | 21.074 | measured on the schematic (stretch) |
+| PRBS6 errors at 50 mV peak, each corner's calibrated code, transistors | at most 0 | 38 | errors | ss_1p08V_85C | 0 | 38 | missed on the schematic |
+| PRBS6 errors at 20 mV peak, transistors with the extracted core | at most 0 | 31 | errors | ss_1p08V_85C | 1 | 31 | missed on the schematic |
 | symbol clock cycles from reset release to a held trim code, transistors with the logic | at most 96 | 62 | cycles | tt_1p20V_27C | 62 | 62 | met on the schematic |
-| Gm bandwidth at the maximum gain code into its integrator load, schematic | at least 1 | 1.1445 | GHz | ss_1p08V_85C | 1.1445 | 1.486 | met on the schematic |
-| phase margin of the squarer's flipped-voltage-follower loop | at least 45 | 53.479 | deg | ss_1p08V_m20C | 53.479 | 59.07 | met on the schematic |
-| supply power at 1.2 V and 1.25 Gb/s, logic included, transistors | at most 6 | 3.8846 | mW | tt_1p20V_27C | 3.8846 | 3.8846 | met on the schematic |
+| Gm bandwidth at the maximum gain code into its integrator load, schematic | at least 1 | 1.1772 | GHz | ss_1p08V_85C | 1.1772 | 1.6753 | met on the schematic |
+| phase margin of the squarer's flipped-voltage-follower loop | at least 45 | 55.503 | deg | ss_1p08V_m20C | 55.503 | 58.5 | met on the schematic |
+| phase margin of the Gm's flipped-voltage-follower current input | at least 45 | 59.754 | deg | ss_1p08V_m20C | 59.754 | 67.586 | met on the schematic |
+| phase margin of the Gm's replica servo | at least 45 | 84.062 | deg | ff_1p32V_m20C | 84.062 | 100.25 | met on the schematic |
+| supply power at 1.2 V and 1.25 Gb/s, logic included, transistors | at most 6 | 5.4396 | mW | tt_1p20V_27C | 5.4396 | 5.4396 | met on the schematic |
 | model against transistors, differential integrator voltage at the decision instant, 20 mV burst, noise off | at most 20 |  | % |  |  |  | not measured |
 | self-checking calibrator bench around the model, and the reset test in Icarus | at most 0 | 0 | failures | tt_1p20V_27C | 0 | 0 | met |
 | calibrator outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | tt_1p20V_27C | 0 | 0 | met |
 | worst setup slack of the routed calibrator at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed calibrator at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the calibrator | at most 0 |  | violations |  |  |  | not measured |
-| PRBS6 errors at 2.5 Gb/s and 50 mV peak, transistors, typical | at most 0 | 32 | errors | tt_1p20V_27C | 32 | 32 | missed on the schematic (stretch) |
+| PRBS6 errors at 2.5 Gb/s and 50 mV peak, transistors, typical | at most 0 | 63 | errors | tt_1p20V_27C | 63 | 63 | missed on the schematic (stretch) |
 | model bit error rate at 15 mV peak | at most 0.001 |  | BER |  |  |  | not measured (stretch) |
+| Gm bandwidth at code 111 with the replica subtraction under fixed-seed mismatch, schematic | at least 1 | 1.3286 | GHz | tt_1p20V_27C sample 6 | 1.3286 | 1.6537 | met on the schematic |
+| decision signal-to-noise ratio at 20 mV with the windows 300 ps behind the burst, from .noise of the squarer and Gm weighted by the difference of two 400 ps windows, schematic | at least 1 | 0.32464 |  | ss_1p08V_85C | 0.32464 | 0.46113 | missed on the schematic |
+
+Run: `signoff run signoff/core.toml` in `.ci/run` on a clone of commit bd50508, verdict OPEN. Every figure below comes from that run, simulated from the schematics (no block is drawn and extracted yet) with the calibrator as RTL in d_cosim or as kit cells where the bench says so.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| residual decision offset after trim with the calibrator, referred to the integrator output, worse pair | at most 3 |  | mV |  |  |  | not measured |
+| decision offset before trim, referred to the integrator output, worse pair, reported only | no limit |  | mV |  |  |  | not measured (stretch) |
 <!-- end of results -->
 
-Every row's own figures come from the CI run named above the table. Figures quoted elsewhere in this file name their `signoff sim` run.
+The offset rows show no figure because 32 of the 64 samples of that run ended without bracketing the trip point at code 0. The bench's search spans about ±20 mV and was cut short by the end of the run, which is too little for the untrimmed offset of those samples. In the 32 samples that finished, the residual offset after trim was 0.38 to 10.9 mV at tt_1p20V_27C (7 of 11 within 3 mV), 8.9 to 10.0 mV at ss_1p08V_85C (5 samples), 9.5 to 11.5 mV at ss_1p08V_m20C (9 samples) and 1.7 to 13.8 mV at ff_1p32V_m20C (7 samples), and the held codes ran from -7 to 16. At the slow corners the comparator resolves too late within the strobe, so the flip-flop registers the other pair's decision. The same run's chain held codes 2 at tt_1p20V_27C and ff_1p32V_m20C.
+
+The project's own rows on the decoder (splitter skew at most 3 ps, steering gap at most 20 ps, the order of the hold slot's events, and each reset within 1 mV of VDD) were added after that run. `signoff sim` of `decoder` at the four corners met each of them: skew 0.49 to 1.72 ps, gap 7.2 to 15.6 ps, order kept, reset shortfall 0 mV.
+
+Every row's own figures come from the CI run named above the tables. Figures quoted elsewhere in this file name their `signoff sim` run.
 
 ## Open items
 
@@ -99,7 +112,19 @@ Every figure not met yet, and every part of the specification not built yet, is 
 
 ## CPU time
 
-CPUTABLE
+One run at one corner on one thread, as wall time of each run in the CI run of commit bd50508 (8 cores, both configurations side by side, so the runs shared the machine):
+
+| Bench | Time a run | Target |
+|---|---|---|
+| `chain` (167 ns, calibrator in d_cosim) | 24 to 40 min | 10 min |
+| `fast` (85 ns) | 21 min | none |
+| `power` (17 ns held and 9 ns calibrating, calibrator as kit cells) | 16 min | 15 min |
+| `offset` (84 ns, calibrator in d_cosim) | 3.0 to 6.7 min a sample | 150 s |
+| `gm_ac`, `fvf_loop` (AC, `.noise` and short transients) | 16 to 38 s | 20 s |
+| `decoder` | about 11 s in `signoff sim` | none |
+| `logic` (Icarus) | about 1 s | none |
+
+The whole CI run took 3892 s of wall time on 8 cores (fresh clone, `HOME` empty), against the 45 minutes that the whole specification must fit in. The chain misses its target by a factor of three, because every 2 to 5 ps step evaluates about 470 PSP devices, 144 of them in the decoder and 129 in the Gm, and the offset bench's 64 samples take about 4.9 CPU hours between them.
 
 ## Where things are
 
