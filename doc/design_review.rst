@@ -129,7 +129,7 @@ The first cut was read as built (netlists, benches, design notes and the ``chain
      - At ss_1p08V_m20C the early integrators' reset lasted 135 ps because it started only once the pair's PMOS mux select had risen, so C1 and C3 began about 150 mV below C2 and C4 and the calibrator ran to code -31.
      - serious
      - Each reset is decoded on its own, runs from the release of its pair until 60 to 80 ps before its capacitor's slot, and settles to within 1 mV of VDD at the slow corner with wcs capacitors.
-     - ``decoder`` prints each reset's width and settling error, ``chain`` prints each integrator's lowest start voltage, at every corner
+     - the project's own row ``decoder_reset_settling`` at every corner, ``chain`` prints each integrator's start voltage where its gate opens
      - fixed: every reset settles to VDD at every corner in ``decoder``; the chain's start voltages are printed from the CI run
    * - V2
      - At typical the 20 mV pattern left about ±1.2 mV of difference at the decision, because the Gm's current gain was x12, the comparator inputs carried 38 fF and the burst tail spilled into the next slot.
@@ -147,13 +147,13 @@ The first cut was read as built (netlists, benches, design notes and the ``chain
      - CLK's complement from an inverter makes the early-to-late gap 31 to 61 ps and adds 18 to 31 mV of common offset.
      - serious
      - CLK and its complement come from a matched splitter.
-     - ``decoder`` prints the splitter skew and the steering gap at every corner
+     - the project's own rows ``decoder_splitter_skew`` and ``decoder_steering_gap`` at every corner
      - fixed: 0.5 to 1.7 ps at the four corners, 6.3 ps at ff, 1.08 V, 85 °C (``runs/crossings.md``)
    * - V5
      - With the boundaries on CLK, the strobe rose before the late capacitor's gate had closed.
      - serious
      - The strobe starts from a delayed copy of CLK after the last gate has closed.
-     - ``decoder`` prints the strobe delay and the event order at every corner
+     - the project's own row ``decoder_event_order`` at every corner, ``decoder`` prints the strobe delay
      - partly: the order holds at every corner, but the strobe comes 42 to 84 ps after the gate closes and is too short for the comparator at 1.08 V (pending)
    * - V6
      - At the smallest LSB the trim's full scale did not cover the systematic offset, four sigma of mismatch and the timing terms.
