@@ -117,6 +117,9 @@ Decoder latency and power (open)
 Strobe too short for the comparator at 1.08 V (open)
    With the decoder above, the strobe rises on the boundary clock but falls on the buffered clock, about 140 ps ahead of the windows at ss, so it is high for only 264 ps there (``decoder``). The first cut's StrongARM needs about 270 to 330 ps at 1.08 V, and its decision latch changes state 400 to 510 ps after the strobe rises, after the flip-flop has registered on the falling strobe. In ``chain`` at ss_1p08V_85C and ss_1p08V_m20C every decision then reaches DOUT one symbol late (31 and 38 errors at 50 mV). A second decoder took the strobe's fall from the same boundary chain as the windows, which gave a strobe of 371 to 384 ps at every corner. At ss_1p08V_85C its decisions were then all correct at 50 and 20 mV, but still registered one strobe late, so DOUT's latency depended on the corner, and at ss_1p08V_m20C 8 errors at 50 mV remained whatever the read point. Its early reset shrank to 228 ps at ss and ended 12 to 18 mV short of VDD, because the gate-scaled strobe delay and reset lead leave only about 600 ps for the strobe and the reset together. That decoder was not taken. The decision latch and flip-flop must settle within the strobe at 1.08 V, and the strobe and the early reset must both fit in a symbol period there. This is open.
 
+Integrators start above VDD
+   The 28 µm reset switch couples its gate's rise into the capacitor as it opens, so every integrator starts its slot 50 to 70 mV above VDD (the ``start_int`` figures of ``chain`` in the CI run of commit bd50508). The step is common to the four capacitors within 3 mV, so it cancels in the decision and adds headroom, and the reset switch's drain junction sees at most 70 mV of forward bias. It is kept.
+
 Calibrator paths too deep at the slow corner
    Hold multiplexers in front of the flip-flops missed the 0.25 ns left for logic at the slow corner. Every hold and enable now sits in a kit clock gate fed directly from the clock, each driving at most five flip-flops, and every gate enable comes from a register or a single inverting cell. Yosys merged registers that were duplicated on purpose, so the copies are made functionally distinct or instantiated as cells.
 

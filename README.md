@@ -102,7 +102,7 @@ Run: `signoff run signoff/core.toml` in `.ci/run` on a clone of commit bd50508, 
 
 The offset rows show no figure because 32 of the 64 samples of that run ended without bracketing the trip point at code 0. The bench's search spans about ±20 mV and was cut short by the end of the run, which is too little for the untrimmed offset of those samples. In the 32 samples that finished, the residual offset after trim was 0.38 to 10.9 mV at tt_1p20V_27C (7 of 11 within 3 mV), 8.9 to 10.0 mV at ss_1p08V_85C (5 samples), 9.5 to 11.5 mV at ss_1p08V_m20C (9 samples) and 1.7 to 13.8 mV at ff_1p32V_m20C (7 samples), and the held codes ran from -7 to 16. At the slow corners the comparator resolves too late within the strobe, so the flip-flop registers the other pair's decision. The same run's chain held code 2 at tt_1p20V_27C and ff_1p32V_m20C and code 0 at both slow corners. At every corner each integrator began its slot within 3 mV of its partner (the `start_int` figures of `chain`), 50 to 70 mV above VDD from the release step of its reset switch.
 
-The project's own rows on the decoder (splitter skew at most 3 ps, steering gap at most 20 ps, the order of the hold slot's events, and each reset within 1 mV of VDD) were added after that run. `signoff sim` of `decoder` at the four corners met each of them: skew 0.49 to 1.72 ps, gap 7.2 to 15.6 ps, order kept, reset shortfall 0 mV.
+The project's own rows on the decoder (splitter skew at most 3 ps, steering gap at most 20 ps, the order of the hold slot's events, and each reset within 1 mV of VDD) were added after that run. `signoff sim` of `decoder` at the four corners on commit 1dd9152 met each of them: skew 0.49 to 1.72 ps, gap 7.2 to 15.6 ps, order kept, reset shortfall 0 mV.
 
 Every row's own figures come from the CI run named above the tables. Figures quoted elsewhere in this file name their `signoff sim` run.
 
