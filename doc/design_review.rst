@@ -179,3 +179,9 @@ The first cut was read as built (netlists, benches, design notes and the ``chain
      - Every reset ends 60 to 80 ps before its slot, on the split clock.
      - ``decoder`` and ``offset`` with the phases moved by ±50 ps against CLK, recorded outside CI
      - fixed in ``decoder`` (boundaries move at most 2 ps with ±50 ps of skew); ``offset`` at ss_1p08V_m20C with ±50 ps is recorded in ``runs/crossings.md`` and misses there for the comparator's speed
+   * - V10
+     - RST_N released soon after power-up calibrates against the Gm's start-up DC.
+     - serious
+     - The datasheet gives RST_N's least low time.
+     - ``fvf_loop`` start-up time
+     - yes

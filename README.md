@@ -88,7 +88,7 @@ The extraction shows what the schematic's wire loads missed. The Gm output carri
 ## Results
 
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
-Run: `signoff run signoff/hamper.toml` in `.ci/run` on a clone of commit 10c8af1, verdict OPEN. Every figure below comes from that run. The core is simulated from the extraction of its layout, the squarer, Gm, decoder and flip-flop from their schematics, and the calibrator as RTL in d_cosim or as kit cells where the bench says so. The tool's status column says schematic for every simulated row, because each bench holds schematic blocks.
+Run: `signoff run signoff/hamper.toml` in `.ci/run` on a clone of commit deb7352, verdict OPEN. Every figure below comes from that run. The core is simulated from the extraction of its layout, the squarer, Gm, decoder and flip-flop from their schematics, and the calibrator as RTL in d_cosim or as kit cells where the bench says so. The tool's status column says schematic for every simulated row, because each bench holds schematic blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ Run: `signoff run signoff/hamper.toml` in `.ci/run` on a clone of commit 10c8af1
 | shortfall of a 200 fF integrator from VDD at the end of its reset, from 0.6 V, schematic | at most 1 | 0 | mV | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | decision signal-to-noise ratio at 20 mV with the windows 300 ps behind the burst, from .noise of the squarer and Gm weighted by the difference of two 400 ps windows, schematic | at least 1 | 0.83673 |  | ss_1p08V_85C | 0.83673 | 1.2648 | missed on the schematic |
 
-Run: `signoff run signoff/core.toml` in `.ci/run` on a clone of commit 10c8af1, verdict OPEN. Every figure below comes from that run. The core is simulated from the extraction of its layout, the squarer, Gm, decoder and flip-flop from their schematics, and the calibrator as RTL in d_cosim or as kit cells where the bench says so. The tool's status column says schematic for every simulated row, because each bench holds schematic blocks.
+Run: `signoff run signoff/core.toml` in `.ci/run` on a clone of commit deb7352, verdict OPEN. Every figure below comes from that run. The core is simulated from the extraction of its layout, the squarer, Gm, decoder and flip-flop from their schematics, and the calibrator as RTL in d_cosim or as kit cells where the bench says so. The tool's status column says schematic for every simulated row, because each bench holds schematic blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

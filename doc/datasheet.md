@@ -44,7 +44,7 @@ Every slot boundary is an edge of CLK. A latch splits CLK into two complementary
 
 ## Using the IP
 
-Hold RST_N low while the supply and bias settle, then release it with zero input at INP and INN. The calibrator holds code 0 for seven decisions, sets the sign so that the trim opposes the majority, and then tries each magnitude bit from the MSB, keeping it unless the majority of seven decisions flips. DONE rises when the code is held, at most 96 symbol clock cycles after RST_N rises, and a clock gate then stops the calibrator's clock until the next reset. Send data only once DONE is high.
+Hold RST_N low for at least 4.3 µs after VDD and IBIAS have reached their levels, so that the Gm's servo has settled before the calibration starts, then release it with zero input at INP and INN. 4.3 µs is the slowest start-up time that `fvf_loop` printed (`startup_us`, 4.26 µs at ss_1p08V_85C; 2.10 to 2.77 µs at the other corners) in the CI run of commit deb7352, on the schematics of the squarer and Gm, from a 20 ns supply ramp with every node started at zero and 20 µA into IBIAS, to the Gm's output current within 1% of its operating point. The calibrator holds code 0 for seven decisions, sets the sign so that the trim opposes the majority, and then tries each magnitude bit from the MSB, keeping it unless the majority of seven decisions flips. DONE rises when the code is held, at most 96 symbol clock cycles after RST_N rises, and a clock gate then stops the calibrator's clock until the next reset. Send data only once DONE is high.
 
 DOUT carries each symbol's decision from the falling strobe of the hold slot that follows its late slot. The benches read DOUT 2.0 ns after the start of the symbol at 1.25 Gb/s, and DOUT holds each decision for one symbol period. DOUTB is its complement.
 
@@ -53,7 +53,7 @@ DOUT carries each symbol's decision from the falling strobe of the hold slot tha
 The tables below are written by `doc/results.py` from the last CI run, which runs `signoff run` on `signoff/hamper.toml` (the chain, its blocks and the logic) and `signoff/core.toml` (the drawn core's offset rows). Each row names its bench and the source of its figure.
 
 <!-- results: written by doc/results.py from the last signoff run; do not edit by hand -->
-Run: `signoff run signoff/hamper.toml` in `.ci/run` on a clone of commit 10c8af1, verdict OPEN. Every figure below comes from that run. The core is simulated from the extraction of its layout, the squarer, Gm, decoder and flip-flop from their schematics, and the calibrator as RTL in d_cosim or as kit cells where the bench says so. The tool's status column says schematic for every simulated row, because each bench holds schematic blocks.
+Run: `signoff run signoff/hamper.toml` in `.ci/run` on a clone of commit deb7352, verdict OPEN. Every figure below comes from that run. The core is simulated from the extraction of its layout, the squarer, Gm, decoder and flip-flop from their schematics, and the calibrator as RTL in d_cosim or as kit cells where the bench says so. The tool's status column says schematic for every simulated row, because each bench holds schematic blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ From `signoff run signoff/hamper.toml` (the run named above).
 | decoder_reset_settling | mV | 0 | 0 | 0 | 0 |
 | decision_snr |  | 1.06 | 0.8367 | 1.265 | 1.1 |
 
-Run: `signoff run signoff/core.toml` in `.ci/run` on a clone of commit 10c8af1, verdict OPEN. Every figure below comes from that run. The core is simulated from the extraction of its layout, the squarer, Gm, decoder and flip-flop from their schematics, and the calibrator as RTL in d_cosim or as kit cells where the bench says so. The tool's status column says schematic for every simulated row, because each bench holds schematic blocks.
+Run: `signoff run signoff/core.toml` in `.ci/run` on a clone of commit deb7352, verdict OPEN. Every figure below comes from that run. The core is simulated from the extraction of its layout, the squarer, Gm, decoder and flip-flop from their schematics, and the calibrator as RTL in d_cosim or as kit cells where the bench says so. The tool's status column says schematic for every simulated row, because each bench holds schematic blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
