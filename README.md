@@ -126,7 +126,7 @@ Run: `signoff run signoff/core.toml` in `.ci/run` on a clone of commit deb7352, 
 
 The chain rows miss at every corner because, on the extracted core, the comparator is still regenerating when the strobe falls and the decisions do not follow the input (31 errors at 50 mV, the count of one symbol value in the pattern, and 31 to 35 at 20 mV). The calibrator still ends its search in 63 cycles at every corner. For the same reason 60 of the 64 offset samples ended without bracketing a trip point, and the four that did held the trim at its end stops with residuals of 14.3 to 19.5 mV, so the offset row shows no figure. The model agrees with the transistors within 34% at typical, and its comparator could not be fitted, so `ber_15mv` is not printed. The rows of the squarer, Gm, decoder, logic, flow and power are met, power at 5.21 mW.
 
-The whole CI run took 2769 s of wall time on 8 cores (fresh clone of commit 10c8af1, `HOME` empty), against the 45 minutes that the specification allows. The core configuration's offset samples set that length.
+The whole CI run took 1937 s of wall time on 8 cores (fresh clone of commit deb7352, `HOME` empty), against the 45 minutes (2700 s) that the specification allows, but fresh-clone runs of the same benches took 2203 s (commit 14d3576), 2728 s (commit 4af8851) and 2769 s (commit 10c8af1), and the length follows the machine's other load. The core configuration's offset samples set that length.
 
 Every row's own figures come from the CI run named above the tables. Figures quoted elsewhere in this file name their `signoff sim` run.
 
